@@ -2,7 +2,7 @@
 .include ../spice/channel.spice
 .param range=0 qmip=0 qac=0 tcharge=10u tperiod=1 cdet=10p en_from=1 en_at=1u
 .include fixture.spice
-xchan in out iref en range pre_out pre_out sh_out sh_fb vdd 0 channel_open
+xchan in out iref en range pre_out pre_out sh_out sh_fb vgf vgf vdd 0 channel_open
 
 * probe between the OTA output and the feedback return
 Vprobe sh_out sh_fb DC 0 AC 1

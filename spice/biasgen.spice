@@ -2,7 +2,7 @@
 * biasgen.spice : bias currents, VREF and fast-start timer
 * ------------------------------------------------------------------------------
 
-.subckt biasgen iref en ib_pre ib_sh ib_buf ib_rep vref fs fsb en_o enb_o vdd vss
+.subckt biasgen iref en range ib_pre ib_sh ib_buf ib_rep vref fs fsb fsr fsrb en_o enb_o vdd vss
 
 * ------------------------------------------------------------------------------
 * Enable buffers
@@ -114,6 +114,12 @@ xfsbn   fsb    fsi    vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.3 nf=1 ad=0.29
 xfsbp   fsb    fsi    vdd    vdd  sky130_fd_pr__pfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ drives the switches of two blocks
 xfsn    fs     fsb    vss    vss  sky130_fd_pr__nfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ drives the switches of two blocks
 xfsp    fs     fsb    vdd    vdd  sky130_fd_pr__pfet_01v8 W=4 L=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58            $ drives the switches of two blocks
+
+* shaper reset
+xfsrbn  fsrb   fsi    vss    vss  sky130_fd_pr__nfet_01v8 W=0.5 L=0.3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58        $ one switch pair
+xfsrbp  fsrb   fsi    vdd    vdd  sky130_fd_pr__pfet_01v8 W=1 L=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ one switch pair
+xfsrn   fsr    fsrb   vss    vss  sky130_fd_pr__nfet_01v8 W=0.5 L=0.3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58        $ one switch pair
+xfsrp   fsr    fsrb   vdd    vdd  sky130_fd_pr__pfet_01v8 W=1 L=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ one switch pair
 
 
 * ------------------------------------------------------------------------------

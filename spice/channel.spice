@@ -12,13 +12,16 @@
 * Loops opened at both OTA outputs
 * ------------------------------------------------------------------------------
 * The stability benches insert their probe between each OTA output and the
-* return of its feedback network. The channel below ties both pairs.
+* return of its feedback network, and between the replica servo's output and
+* the vgf line. The channel below ties all three pairs.
 
-.subckt channel_open in out iref en range pre_out pre_fb sh_out sh_fb vdd vss
-xbias iref en ib_pre ib_sh ib_buf ib_rep vref fs fsb en_o enb_o vdd vss biasgen
-xrep  ib_rep range vref vgf vgdc en_o enb_o vdd vss replica
-xpre  in pre_out pre_fb ib_pre vgf fs fsb en_o enb_o vdd vss preamp
-xsh   pre_out sh_out sh_fb vref ib_sh vgf vgdc fs fsb en_o enb_o vdd vss shaper
+.subckt channel_open in out iref en range pre_out pre_fb sh_out sh_fb rep_out vgf vdd vss
+xbias iref en range ib_pre ib_sh ib_buf ib_rep vref fs fsb fsr fsrb en_o enb_o vdd vss biasgen
+xrep  ib_rep range vref pre_out vgf rep_out vgdc fs fsb en_o enb_o vdd vss replica
+xpre  in pre_out pre_fb ib_pre vgf vref fs fsb en_o enb_o vdd vss preamp
+cwrf   in  vref 15f                                                             $ preamp Rf p-well to deep n-well junction, 24 um2 and 20 um
+xddnrf vss vref sky130_fd_pr__model__parasitic__diode_ps2dn area=49 perim=28   $ preamp deep n-well to substrate
+xsh   pre_out sh_out sh_fb vref ib_sh vgf vgdc fs fsb fsr fsrb en_o enb_o vdd vss shaper
 xbuf  sh_out out ib_buf en_o enb_o vdd vss buffer
 .ends channel_open
 
@@ -27,5 +30,5 @@ xbuf  sh_out out ib_buf en_o enb_o vdd vss buffer
 * ------------------------------------------------------------------------------
 
 .subckt channel in out iref en range vdd vss
-xcore in out iref en range pre_out pre_out sh_out sh_out vdd vss channel_open
+xcore in out iref en range pre_out pre_out sh_out sh_out vgf vgf vdd vss channel_open
 .ends channel

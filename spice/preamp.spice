@@ -2,7 +2,7 @@
 * preamp.spice : charge-sensitive preamplifier, folded cascode
 * ------------------------------------------------------------------------------
 
-.subckt preamp in out fb ibias vgf fs fsb en enb vdd vss
+.subckt preamp in out fb ibias vgf vref fs fsb en enb vdd vss
 
 * ------------------------------------------------------------------------------
 * Local bias
@@ -90,8 +90,11 @@ xdecncas ncas   vss    sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 xcf     in     fb     sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92  $ Cf 100 fF, halves the Rf noise
 
 * Rf is two units in series, so Rf*Cf keeps the time constant the replica sets.
-xrf1    fb     gf     rfmid  vss  sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ Rf unit
-xrf2    rfmid  gf     in     vss  sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ Rf unit
+* Both units share an isolated p-well tied to IN, which removes their body
+* effect. The well junctions to the deep n-well are in channel.spice, because
+* the layout extraction has no device for them.
+xrf1    fb     gf     rfmid  in   sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ Rf unit
+xrf2    rfmid  gf     in     in   sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ Rf unit
 
 * Rf gate divider
 * The gate follows 0.42 of the output swing, which cancels the body effect of

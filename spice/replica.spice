@@ -2,7 +2,7 @@
 * replica.spice : gate bias for the Rf, Ri and Rdc MOS resistors
 * ------------------------------------------------------------------------------
 
-.subckt replica ibias range vref vgf vgdc en enb vdd vss
+.subckt replica ibias range vref sense vgf vgfo vgdc fs fsb en enb vdd vss
 
 * ------------------------------------------------------------------------------
 * Range inverter
@@ -20,7 +20,7 @@ xpincl  ibias  en     vdd    vdd  sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.2
 
 xpwid   nwid   ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=24     $ 4.1 uA Widlar reference
 xpcopy  vcopy  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=23     $ copy current less the fast Rf current
-xpfol   vgf    ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=24     $ follower bias, triode at ss_cold
+xpfol   vgfo   ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=24     $ follower bias, triode at ss_cold
 xpdc    nbias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4      $ Rdc mirror reference
 
 * ------------------------------------------------------------------------------
@@ -55,15 +55,15 @@ xpstep  nstep  pmix   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=1 ad=0.
 xsfast  nfeed  range  nstep  vdd  sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ minimum switch
 xsslow  vcopy  rangeb nstep  vdd  sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ matches xsfast
 
-xrf1    nfeed  vgf    vcopy  vss  sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58    $ Rf unit
-xrf2    nfeed  vgf    vcopy  vss  sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58    $ Rf unit
-xrf3    nfeed  vgf    vcopy  vss  sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58    $ Rf unit
-xrf4    nfeed  vgf    vcopy  vss  sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58    $ Rf unit
+xrf1    nfeed  vgf    vcopy  vcopy sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58    $ Rf unit
+xrf2    nfeed  vgf    vcopy  vcopy sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58    $ Rf unit
+xrf3    nfeed  vgf    vcopy  vcopy sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58    $ Rf unit
+xrf4    nfeed  vgf    vcopy  vcopy sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58    $ Rf unit
 
 * vgf sits within 70 mV of VDD at ss_cold, too close for a current source.
 * The feed therefore drives the Rf drains at nfeed, and a PMOS follower lifts
 * vgf one Vsg above it, which leaves the feed sources 0.4 V of headroom.
-xfol    vss    nfeed  vgf    vgf  sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ lifts vgf above the feed
+xfol    vss    nfeed  vgfo   vgfo sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ lifts vgf above the feed
 xcfeed  nfeed  vss    sky130_fd_pr__cap_mim_m3_1 W=5 L=5                                                            $ 50 fF, loop compensation
 
 * wake-up kick

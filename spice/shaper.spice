@@ -2,19 +2,23 @@
 * shaper.spice : CR-RC shaper, folded-cascode integrator
 * ------------------------------------------------------------------------------
 
-.subckt shaper in out fb vref ibias vgf vgdc fs fsb en enb vdd vss
+.subckt shaper in out fb vref ibias vgf vgdc fs fsb fsr fsrb en enb vdd vss
 
 * ------------------------------------------------------------------------------
 * Input network
 * ------------------------------------------------------------------------------
 * Ri is five unit resistors kept as separate instances, so each one draws its
-* own mismatch like Rf in the preamp.
+* own mismatch like Rf in the preamp. They share an isolated p-well tied to
+* in, inside a deep n-well at VREF. With the well on mid, a node held only by
+* Ri and Ci, the operating point did not converge. The p-well junction is its
+* capacitance at 0.25 V reverse bias, because the kit's pw2dn diode model slows
+* every transient about tenfold.
 
-xri1    in     gi     mid   vss   sky130_fd_pr__nfet_01v8_lvt  W=0.5   L=3.5   nf=1   ad=0.145   as=0.145   pd=1.58   ps=1.58   $ Rf unit, Ri = Rf/5
-xri2    in     gi     mid   vss   sky130_fd_pr__nfet_01v8_lvt  W=0.5   L=3.5   nf=1   ad=0.145   as=0.145   pd=1.58   ps=1.58
-xri3    in     gi     mid   vss   sky130_fd_pr__nfet_01v8_lvt  W=0.5   L=3.5   nf=1   ad=0.145   as=0.145   pd=1.58   ps=1.58
-xri4    in     gi     mid   vss   sky130_fd_pr__nfet_01v8_lvt  W=0.5   L=3.5   nf=1   ad=0.145   as=0.145   pd=1.58   ps=1.58
-xri5    in     gi     mid   vss   sky130_fd_pr__nfet_01v8_lvt  W=0.5   L=3.5   nf=1   ad=0.145   as=0.145   pd=1.58   ps=1.58
+xri1    in     gi     mid   in    sky130_fd_pr__nfet_01v8_lvt  W=0.5   L=3.5   nf=1   ad=0.145   as=0.145   pd=1.58   ps=1.58   $ Rf unit, Ri = Rf/5
+xri2    in     gi     mid   in    sky130_fd_pr__nfet_01v8_lvt  W=0.5   L=3.5   nf=1   ad=0.145   as=0.145   pd=1.58   ps=1.58
+xri3    in     gi     mid   in    sky130_fd_pr__nfet_01v8_lvt  W=0.5   L=3.5   nf=1   ad=0.145   as=0.145   pd=1.58   ps=1.58
+xri4    in     gi     mid   in    sky130_fd_pr__nfet_01v8_lvt  W=0.5   L=3.5   nf=1   ad=0.145   as=0.145   pd=1.58   ps=1.58
+xri5    in     gi     mid   in    sky130_fd_pr__nfet_01v8_lvt  W=0.5   L=3.5   nf=1   ad=0.145   as=0.145   pd=1.58   ps=1.58
 
 * Ri gate precharge and hold
 * The Ri gates float between fast-start windows, so their own capacitance makes
@@ -24,6 +28,9 @@ xgisw   vgf    fsb    gi    vgf   sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  n
 xgidm   gi     fs     gi    vgf   sky130_fd_pr__pfet_01v8      W=0.42  L=0.15  nf=1   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ half-size dummy
 xgidv   vgf    fs     vgf   vgf   sky130_fd_pr__pfet_01v8      W=0.42  L=0.15  nf=1   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ takes back the kick on vgf
 xgihold gi     vgf    vgf   vgf   sky130_fd_pr__pfet_01v8      W=0.42  L=4     nf=1   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ off device, sets the DC level
+
+cwri    in     vref               20f                                                                                           $ Ri p-well to deep n-well junction, 36 um2 and 24 um
+xddnri  vss    vref               sky130_fd_pr__model__parasitic__diode_ps2dn  area=64  perim=32                                 $ deep n-well to substrate
 
 xci     sum    mid                sky130_fd_pr__cap_mim_m3_1   W=22.2  L=22.2                                                   $ 1.0 pF
 
@@ -42,8 +49,8 @@ xrdc3   dc2    vgdc   fb    vref  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=10    n
 * fast-start reset of Cs
 * Low-Vt devices are used because sum sits at VREF. At ss_cold the standard
 * pair was nearly off there, so Ci was still charging when fs fell.
-xswn    sum    fs     fb    vss   sky130_fd_pr__nfet_01v8_lvt  W=0.42  L=0.15  nf=1   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ minimum size, NMOS and PMOS charge cancel
-xswp    sum    fsb    fb    vdd   sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=0.35  nf=1   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ shortest low-Vt PMOS
+xswn    sum    fsr    fb    vss   sky130_fd_pr__nfet_01v8_lvt  W=0.42  L=0.15  nf=1   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ minimum size, NMOS and PMOS charge cancel
+xswp    sum    fsrb   fb    vdd   sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=0.35  nf=1   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ shortest low-Vt PMOS
 
 * ------------------------------------------------------------------------------
 * Bias
