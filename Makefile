@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sizing pulses test signoff check cases results clean
+.PHONY: all tables sizing pulses layout layout-png crossings test signoff check cases results clean
 
 all: check
 
@@ -15,6 +15,13 @@ tables:
 
 sizing: tables
 	$(PYTHON) design/size_input.py
+
+# drawn preamplifier, GDS under build/gds
+layout:
+	$(PYTHON) layout/preamp.py
+
+layout-png: layout
+	$${PYTHON_EXE:-$(PYTHON)} layout/plot.py
 
 # main job: 1 MIP in both polarities and both ranges at typical
 pulses:
@@ -28,7 +35,7 @@ cases:
 	$(PYTHON) tests/cases/make_cases.py
 
 # every configuration, then the open items
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  signoff run $$config || status=1; \
