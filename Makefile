@@ -16,12 +16,17 @@ tables:
 sizing: tables
 	$(PYTHON) design/size_input.py
 
-# drawn preamplifier, GDS under build/gds
+# drawn preamplifier: GDS under build/gds, merged netlist under build/extracted
 layout:
 	$(PYTHON) layout/preamp.py
+	$(PYTHON) layout/extract.py
 
 layout-png: layout
 	$${PYTHON_EXE:-$(PYTHON)} layout/plot.py
+
+# each block's short bench at the crossed corners, outside CI
+crossings: layout
+	$(PYTHON) records/run_crossings.py
 
 # main job: 1 MIP in both polarities and both ranges at typical
 pulses:
