@@ -10,11 +10,14 @@ Charge Readout Channel: Design Review
 =======
 
 The channel plan was reviewed before any circuit existed. The review worked concrete cases by
-hand from the kit's model cards and simulated nothing. A second reading of the plan added one
-case on temperature (No. 9), which was confirmed by simulation before the fix: with a fixed
-Rf diode current the fast peaking time was 34.4 ns at ss with high capacitance and 85 C. Each finding below is kept with its fix and the sign-off run that covers
-it. The runs are those of ``signoff run signoff/channel.toml`` at tt, ss_cold and ff_hot, whose
-figures are listed in the README. The figures below come from the run of 2026-12-19.
+hand from the kit's model cards and simulated nothing (findings 1 to 8). The first cut was then
+simulated off the sign-off corners, in mode changes, on a moving supply, with leakage and after
+overload, and the revised plan was read once more (findings 9 to 20). Each finding is kept
+below with its fix and the bench that covers it. The figures of findings 1 to 8 come from the
+sign-off run of 2026-12-19. Those quoted for findings 9, 14 and 19 come from
+``signoff sim signoff/channel.toml BENCH --corner C --samples 0`` runs of 2026-12-20 in which
+the channel simulated the extracted preamplifier core. The README's results table holds the
+sign-off figures, and ``signoff/pending`` the findings still open.
 
 2 Findings
 ==========
@@ -92,12 +95,62 @@ that shows whether the fix works.
        operating point, so no tail has to decay.
      - CI wall time: the sign-off run takes about 180 s on 8 cores
    * - 9
-     - The sign-off corners pair high capacitance with cold and low capacitance with hot, where
-       the temperature drift of the MOS resistors and the capacitor spread cancel. A die with
-       high capacitance at 85 C or low capacitance at -20 C may leave the peaking window.
-     - risks peaking_fast and peaking_slow
-     - Branch F's diode current is partly a Widlar current set by a high_po resistor, so it
-       rises with temperature, and a follower restores the headroom of vgf at ss_cold. The rise
-       is about 1.2 times from -20 to 85 C against the 1.65 times needed, so the case is still
-       open and stands in the pending list with its attempts.
-     - peaking_fast_temperature and peaking_slow_temperature, at every corner at -20 and 85 C
+     - Fast-range vgf sits within 0.6 mV of VDD at ss_cold, so R is not regulated, and the fast peaking reaches 34.0 ns at ss, 85 C and 18.8 ns at ff, -20 C.
+     - blocks peaking at the temperature ends
+     - The replica is a constant-resistance servo: eight Rf-unit copies carry a current mirrored from IREF with a drop that is a fraction of VREF, centred on the filtered preamplifier output.
+     - peaking_fast_temperature and peaking_slow_temperature: 28.0 to 29.2 ns and 88.0 to 89.4 ns at ss_cold, 22.0 to 23.6 ns and 65.6 to 66.6 ns at ff_hot, both ends met; vgf_headroom still open (24 mV at ss_cold, 85 C)
+   * - 10
+     - A RANGE edge with EN high leaves the held gates in the old range (25.6 ns after a switch to slow).
+     - blocks the range pin while enabled
+     - A RANGE edge restarts the fast-start window through a delayed copy of the pin in biasgen.
+     - range_switch, range_switch_peaking and range_switch_window in both directions, and the planted fault range_edge_delay
+   * - 11
+     - A -100 MIP charge lifts the Ri gate above the n-well of its hold switch, and the gain stays 6 % (22 % at ff_hot) low until the next enable.
+     - blocks gain after a large signal
+     - Not fixed: a clamp across Rf cured it but its leakage cut the slow peaking at ff_hot below 60 ns, and moving the hold-switch wells to VDD moved the held gates.
+     - overload, open in signoff/pending: 3.5 % at tt and 21.8 % at ff_hot
+   * - 12
+     - 100 nA of detector leakage at wake-up gives a 7.8 % error on the 1 MIP pulse.
+     - risks the wake-up rows
+     - The shaper's reset (fsr) opens about 0.35 us after the preamplifier's.
+     - wakeup_fast_leakage and wakeup_slow_leakage with +-100 nA; the slow range at ss_cold is still open
+   * - 13
+     - 10 mV at 1 MHz on VDD gives 5.4 mV at OUT, and a 100 mV step moves OUT by up to 52 mV.
+     - risks every figure on a real supply
+     - The pcas decoupling is split between VDD and VSS and the shaper's reference input sits behind a filter of VREF; not enough at ss_cold and ff_hot.
+     - supply, open in signoff/pending
+   * - 14
+     - ENC at ff, 1.62 V, 85 C is 775 e on the schematic, and extraction may use the rest of the margin.
+     - risks enc_fast on the extracted core
+     - Short input wiring in the drawn core, the input array next to Rf and Cf.
+     - enc on the extracted core at tt, ss_cold and ff_hot (651, 595 and 734 e) and at ff, 1.62 V, 85 C in records/crossings.md
+   * - 15
+     - Headroom gained by wider units puts the slow range in moderate inversion.
+     - blocks peaking_slow on that route
+     - The units keep their size; the bodies sit on isolated p-wells instead.
+     - peaking_slow at both temperature ends
+   * - 16
+     - A copy of the input transistor as the servo midpoint adds about 2.3 mV of mismatch.
+     - risks peaking_slow and the mismatch rows
+     - The midpoint is the preamplifier output through a filter of 15 us or more, bypassed while fs is high.
+     - peaking_slow_sigma
+   * - 17
+     - A copy's well tied to a terminal shifts its threshold, and a deep n-well at VDD hangs 13 fF of junction on IN.
+     - risks peaking and supply rejection
+     - The copies' well sits at their midpoint, Rf's at IN, Ri's at mid, and every deep n-well at VREF.
+     - pulse_fast, pulse_slow and supply
+   * - 18
+     - With the perimeter term the capacitors take 1.30 of the 1.5 peaking window.
+     - risks peaking at the crossings
+     - Peaking centred at 24.4 ns and 75.0 ns at tt.
+     - peaking rows, mismatch rows and records/crossings.md
+   * - 19
+     - The servo has no stability bench; its slow-range margin may fall near 27 degrees.
+     - risks bias_wakeup and the restart
+     - Two-stage servo amplifier with Miller compensation, larger in the slow range.
+     - replica_phase_margin: at least 68 degrees in both ranges with fs high and low at tt, ss_cold and ff_hot
+   * - 20
+     - Powered up with EN high, the window fires while VDD is still rising, and the 1 MIP pulse is 93 % low at 15 us.
+     - blocks use with EN tied high
+     - A supply detector (a divider of VDD against the unfiltered VREF copy) holds the timer until VDD is in range.
+     - power_on_10us and power_on_1ms

@@ -12,13 +12,15 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "build" / "signoff" / "channel" / "spec"
+PREAMP_SPEC = ROOT / "build" / "signoff" / "preamp" / "spec"
+CROSSINGS = ROOT / "records" / "crossings.md"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 BEGIN, END = "<!-- results: written by doc/results.py -->", "<!-- end of results -->"
 
 
-def load():
-    values = SPEC / "values.csv"
-    table = SPEC / "table.md"
+def load(spec_folder=SPEC, limits=("channel.limits.toml", "channel.toml")):
+    values = spec_folder / "values.csv"
+    table = spec_folder / "table.md"
     if not values.is_file() or not table.is_file():
         raise SystemExit(f"no sign-off results under {SPEC}: run signoff run signoff/channel.toml first")
 
@@ -33,7 +35,7 @@ def load():
         summaries[cells[0].replace("\\|", "|")] = cells
 
     rows = []
-    for spec in spec_rows():
+    for spec in spec_rows(limits):
         summary = summaries.get(spec["about"])
         if summary is None:
             raise SystemExit(f"{table}: no row for {spec['name']}")
@@ -41,25 +43,47 @@ def load():
     return rows
 
 
-def spec_rows():
+def spec_rows(limits):
     rows = []
-    for name in ("channel.limits.toml", "channel.toml"):
+    for name in limits:
         with open(ROOT / "signoff" / name, "rb") as handle:
             rows += tomllib.load(handle).get("spec", [])
     return rows
 
 
 def cell(entries, corner):
-    """Every value printed at the corner, in bench order (fast range first where there are two)."""
-    return " / ".join(f"{float(entry['value']):.4g}" for entry in entries if entry["where"] == corner)
+    """Every value printed at the corner, in bench order (fast range first where there are two),
+    marked e where it comes from an extracted netlist."""
+    picked = [entry for entry in entries if entry["where"] == corner]
+    mark = " e" if any(entry.get("netlist", "schematic") != "schematic" for entry in picked) else ""
+    return " / ".join(f"{float(entry['value']):.4g}" for entry in picked) + mark
+
+
+def crossings():
+    """Figures of records/crossings.md by bench.figure, as 'value (corner)'."""
+    found = {}
+    if not CROSSINGS.is_file():
+        return found
+    for line in CROSSINGS.read_text().splitlines():
+        cells = [part.strip() for part in line.strip().strip("|").split("|")]
+        if len(cells) != 4 or cells[0] in ("Bench", "---") or cells[3].startswith("failed"):
+            continue
+        bench, _, corner, figures = cells
+        for item in figures.split(", "):
+            name, value = item.split(" = ")
+            found.setdefault(f"{bench}.{name}", []).append(f"{float(value):.4g} ({corner})")
+    return found
 
 
 def others(entries):
     """Mismatch samples as a span; statistics and extra temperatures as they are."""
     picked = [entry for entry in entries if entry["where"] not in CORNERS]
-    spread = [float(entry["value"]) for entry in picked if entry["where"].split()[-2:-1] == ["sample"]]
+    samples = [entry for entry in picked if entry["where"].split()[-2:-1] == ["sample"]]
     rest = [entry for entry in picked if entry["where"].split()[-2:-1] != ["sample"]]
-    text = [f"{min(spread):.4g} to {max(spread):.4g} over {len(spread)} samples at tt"] if spread else []
+    text = []
+    for corner in dict.fromkeys(entry["where"].split()[0] for entry in samples):
+        spread = [float(entry["value"]) for entry in samples if entry["where"].split()[0] == corner]
+        text.append(f"{min(spread):.4g} to {max(spread):.4g} over {len(spread)} samples at {corner}")
     text += [f"{float(entry['value']):.4g} ({entry['where']})" for entry in rest]
     return ", ".join(text)
 
@@ -71,17 +95,23 @@ def pending():
 
 
 def render(rows, when):
-    out = [f"Figures of `signoff run signoff/channel.toml` on {when}, all from the transistor-level",
-           "schematic with estimated wire loads (no layout is extracted yet). Status is signoff's verdict",
-           "on the row. Where a bench prints a figure for each range, the fast range comes first.", "",
+    out = [f"Figures of `signoff run` on signoff/channel.toml and signoff/preamp.toml on {when}. The channel",
+           "rows simulate the transistor-level schematic with estimated wire loads. A figure marked e comes",
+           "from the extracted preamplifier. Other runs lists mismatch, the temperature ends and the crossed",
+           "corners of records/crossings.md, which is written by its own run. Status is signoff's verdict on",
+           "the row. Where a bench prints a figure for each range, the fast range comes first.", "",
            "| Row | Limit | Unit | tt | ss_cold | ff_hot | Other runs | Status |",
            "|---|---|---|---|---|---|---|---|"]
     open_rows = pending()
+    crossed = crossings()
+    figures = {spec["name"]: spec["figure"] for spec in spec_rows(("channel.limits.toml", "channel.toml",
+                                                                    "preamp.limits.toml"))}
     for name, entries, summary in rows:
         limit, unit, status = summary[1], summary[3], summary[7]
         if f"channel:spec:{name}" in open_rows:
             status += ", open in signoff/pending"
-        other = others(entries)
+        other = ", ".join(part for part in (others(entries), ", ".join(crossed.get(figures.get(name), [])))
+                          if part)
         out.append(f"| {name} | {limit} | {unit} | {cell(entries, 'tt')} | {cell(entries, 'ss_cold')} "
                    f"| {cell(entries, 'ff_hot')} | {other} | {status} |")
     return "\n".join(out) + "\n"
@@ -89,7 +119,10 @@ def render(rows, when):
 
 def main():
     when = sys.argv[1] if len(sys.argv) > 1 else date.today().isoformat()
-    table = render(load(), when)
+    rows = load()
+    if (PREAMP_SPEC / "values.csv").is_file():
+        rows += load(PREAMP_SPEC, ("preamp.limits.toml",))
+    table = render(rows, when)
     (ROOT / "doc" / "results.md").write_text("# Sign-off results\n\n" + table)
 
     readme = ROOT / "README.md"

@@ -69,12 +69,14 @@ CORE = ["xgfhold", "xgfsw", "xgfdm", "xgfdv", "xswn", "xswp", ISOLATED,
 GROUND = "vss"
 SUPPLY = "vdd"
 SHIELD = "shield"
-SHIELDED = {"gf"}       # held Rf gate, kept away from the output tracks
+# Held and filtered gates run between two tracks of the rail that their
+# transistor's source sits on, away from the output and the fast-start lines.
+SHIELDED = {"gf": GROUND, "pbias": SUPPLY, "pcas": SUPPLY, "nsink": GROUND, "icas": GROUND, "ncas": GROUND}
 
 # Rf gate divider, unit capacitors A (to fb) and B (to vss), mirror-symmetric
 DIVIDER_ROW = ("xcgf", "xcgs")
-DIVIDER_PATTERN = ["xcgs", "xcgf", "xcgs", "xcgf", "xcgs", "xcgf", "xcgs",
-                   "xcgs", "xcgf", "xcgs", "xcgf", "xcgs", "xcgf", "xcgs"]
+DIVIDER_PATTERN = ["xcgf", "xcgs", "xcgf", "xcgs", "xcgs", "xcgf", "xcgs", "xcgf",
+                   "xcgf", "xcgs", "xcgf", "xcgs", "xcgs", "xcgf", "xcgs", "xcgf"]
 DUMMIES = {INPUT_DEVICE: 2}     # end dummies on each side of the input array
 WELL_NET = "vref"
 
@@ -346,18 +348,18 @@ def place_isolated(top, cells, devices, placed, ports, x):
 # ------------------------------------------------------------------------------
 
 def track_order(placed):
-    """Nets in the order met, ground last so that every ground riser crosses
-    the whole channel, and a ground track on each side of a shielded net."""
+    """Nets in the order met, the rails last so that every rail riser crosses
+    the channel below them, and a rail track on each side of a shielded net."""
     nets = []
     for item in placed:
         for net, *_ in item.pins:
             if net not in nets:
                 nets.append(net)
-    nets.remove(GROUND)
+    nets = [net for net in nets if net not in (SUPPLY, GROUND)]
     order = []
     for net in nets:
         order += [SHIELD, net, SHIELD] if net in SHIELDED else [net]
-    return order + [GROUND]
+    return order + [SUPPLY, GROUND]
 
 
 def route(top, placed, ports, channel_y):
@@ -380,14 +382,15 @@ def route(top, placed, ports, channel_y):
             low, high = spans.get(net, (px, px))
             spans[net] = (min(low, px), max(high, px))
 
-    # shields, tied to the ground risers that cross them
-    grounds = sorted(px for item in placed for net, px, py, layer in item.pins if net == GROUND and layer == MET2)
+    # shields, tied to the rail risers that cross them
     for index, net in enumerate(order):
         if net != SHIELD:
             continue
         guarded = order[index + 1] if index + 1 < len(order) and order[index + 1] in SHIELDED else order[index - 1]
         low, high = spans[guarded]
-        tie = min(grounds, key=lambda gx: abs(gx - (low + high) / 2))
+        rails = [px for item in placed for rail, px, py, layer in item.pins
+                 if rail == SHIELDED[guarded] and layer == MET2]
+        tie = min(rails, key=lambda rx: abs(rx - (low + high) / 2))
         low, high = min(low, tie), max(high, tie)
         ty = channel_y + (index + 0.5) * TRACK_PITCH
         rect(top, MET3, low - VIA3_PAD / 2, ty - TRACK / 2, high + VIA3_PAD / 2, ty + TRACK / 2)
@@ -400,7 +403,9 @@ def route(top, placed, ports, channel_y):
         rect(top, MET3, low - VIA3_PAD / 2, ty - TRACK / 2, high + VIA3_PAD / 2, ty + TRACK / 2)
         if net in ports:
             rect(top, MET3_PIN, low - VIA3_PAD / 2, ty - TRACK / 2, low + VIA3_PAD / 2, ty + TRACK / 2)
-            top.add(gdstk.Label(net, (low, ty), layer=MET3_LABEL[0], texttype=MET3_LABEL[1]))
+
+        # every net keeps its schematic name, so benches can probe it
+        top.add(gdstk.Label(net, (low, ty), layer=MET3_LABEL[0], texttype=MET3_LABEL[1]))
     return channel_y + len(order) * TRACK_PITCH
 
 

@@ -4,7 +4,7 @@
 
 import sys
 
-from . import linearity, loop, noise, pulse, settle, supply
+from . import frontend, linearity, loop, noise, pulse, replica, sequencing, settle, supply
 from .waveform import WaveformError, read, run_dir
 
 OUTPUT = "v(out)"
@@ -101,6 +101,55 @@ def enc_bench(folder):
     }
 
 
+def supply_bench(folder):
+    rejections, steps = [], []
+    for name in RANGES:
+        response = read(folder / f"supply_{name}_ac.txt", ["frequency", OUTPUT])
+        rejections.append(("rejection_db", frontend.rejection_db(response["frequency"], response[OUTPUT])))
+        table = read(folder / f"supply_{name}_step.txt", ["time", OUTPUT, "v(vchip)"])
+        steps.append(("step_mv", frontend.step_disturbance(table["time"], table[OUTPUT], table["v(vchip)"]) * 1e3))
+    return rejections + steps
+
+
+def overload_bench(folder):
+    figures = []
+    for sign in ("positive", "negative"):
+        table = read(folder / f"overload_{sign}.txt", ["time", OUTPUT, CHARGE])
+        gain, peaking, seconds = frontend.recovery(table["time"], table[CHARGE], table[OUTPUT])
+        figures += [("gain_change_pct", gain), ("peaking_change_pct", peaking), ("recovery_us", seconds * 1e6)]
+    return figures
+
+
+def range_bench(folder):
+    errors, peakings, windows = [], [], []
+    for name in ("up", "down"):
+        table = read(folder / f"range_{name}.txt", ["time", OUTPUT, CHARGE, "v(range)", "v(xchan.xcore.fs)"])
+        switch = sequencing.edge(table["time"], table["v(range)"])
+        error, delay = sequencing.early_error(table, switch, OUTPUT, CHARGE)
+        sys.stderr.write(f"range {name}: first pulse {1e6 * delay:.3f} us after the edge\n")
+        errors.append(("error_pct", error * 100))
+        peakings.append(("peaking_error_pct", sequencing.early_peaking_error(table, switch, OUTPUT, CHARGE) * 100))
+        windows.append(("window_us", sequencing.window(table["time"], table["v(xchan.xcore.fs)"], switch) * 1e6))
+    return errors + peakings + windows
+
+
+def power_on_bench(folder):
+    table = read(folder / "power_on.txt", ["time", OUTPUT, CHARGE, "v(vdd)"])
+    ready = sequencing.supply_ready(table["time"], table["v(vdd)"])
+    error, delay = sequencing.early_error(table, ready, OUTPUT, CHARGE)
+    sys.stderr.write(f"first pulse {1e6 * delay:.3f} us after VDD reaches {sequencing.SUPPLY_MIN} V\n")
+    return {"error_pct": error * 100}
+
+
+def replica_loop_bench(folder):
+    return [("phase_margin_deg", margin) for margin in replica.margins(folder)]
+
+
+def headroom_bench(folder):
+    table = read(folder / "headroom.txt", ["time", "v(vdd)", "v(xchan.vgf)"])
+    return {"headroom_mv": replica.headroom_mv(table["time"], table["v(vdd)"], table["v(xchan.vgf)"])}
+
+
 BENCHES = {
     "pulse": pulse_bench,
     "linearity": linearity_bench,
@@ -111,6 +160,12 @@ BENCHES = {
     "powerdown": powerdown_bench,
     "baseline": baseline_bench,
     "enc": enc_bench,
+    "supply": supply_bench,
+    "overload": overload_bench,
+    "range_switch": range_bench,
+    "power_on": power_on_bench,
+    "replica_loop": replica_loop_bench,
+    "headroom": headroom_bench,
 }
 
 

@@ -2,7 +2,9 @@
 # run_crossings.py : each block's short bench at the crossed corners
 # ------------------------------------------------------------------------------
 """Runs the benches below at every corner of records/crossings.toml with
-`signoff sim`, and writes records/crossings.md (this script is its generator)."""
+`signoff sim`, and writes records/crossings.md (this script is its generator).
+With --collect it only rewrites the record from the runs already under
+build/crossings."""
 
 import re
 import subprocess
@@ -39,28 +41,38 @@ def corners():
         return [corner["name"] for corner in tomllib.load(handle)["corner"]]
 
 
-def run(bench, corner):
+def run(bench, corner, again=True):
+    """Figures of every run folder of the bench at the corner (the corner itself and any
+    temperatures that rows add). signoff sim exits non-zero on a missed row too, so only a
+    run that printed no figure counts as failed."""
     folder = OUT / f"{corner}.{bench}"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
-               "-j", "1", "--out", str(folder.relative_to(ROOT))]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    log = folder / "spec" / bench / corner / "post.log"
-    figures = []
-    if log.is_file():
+    output = ""
+    if again:
+        command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
+                   "-j", "1", "--out", str(folder.relative_to(ROOT))]
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        output = result.stdout + result.stderr
+    rows = []
+    for log in sorted((folder / "spec" / bench).glob(f"{corner}*/post.log")):
+        figures = []
         for line in log.read_text().splitlines():
             match = FIGURE.match(line.strip())
             if match:
                 figures.append((match.group(1), float(match.group(2))))
-    if result.returncode or not figures:
-        return bench, corner, None, (result.stdout + result.stderr)[-400:]
-    return bench, corner, figures, ""
+        extra = log.parent.name[len(corner) + 1:]
+        where = f"{corner} {extra.replace('_', '=', 1)}" if extra else corner
+        rows.append((where, figures))
+    if not rows or not all(figures for _, figures in rows):
+        return bench, corner, None, output[-400:]
+    return bench, corner, rows, ""
 
 
 def main():
+    again = "--collect" not in sys.argv[1:]
     names = corners()
     jobs = [(bench, corner) for bench, _, only in BENCHES for corner in (only or names)]
     with ThreadPoolExecutor(WORKERS) as pool:
-        results = list(pool.map(lambda job: run(*job), jobs))
+        results = list(pool.map(lambda job: run(*job, again=again), jobs))
 
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip()
@@ -72,13 +84,15 @@ def main():
              "figure is listed as failed.", "",
              "| Bench | Block | Corner | Figures |", "|---|---|---|---|"]
     failed = 0
-    for bench, corner, figures, error in results:
-        if figures is None:
+    for bench, corner, rows, error in results:
+        if rows is None:
             failed += 1
             text = "failed: " + " ".join(error.split())[-200:].replace("|", "/")
-        else:
+            lines.append(f"| {bench} | {blocks[bench]} | {corner} | {text} |")
+            continue
+        for where, figures in rows:
             text = ", ".join(f"{name} = {value:.4g}" for name, value in figures)
-        lines.append(f"| {bench} | {blocks[bench]} | {corner} | {text} |")
+            lines.append(f"| {bench} | {blocks[bench]} | {where} | {text} |")
     RECORD.write_text("\n".join(lines) + "\n")
     print(f"wrote {RECORD.relative_to(ROOT)}: {len(results)} runs, {failed} failed")
     return 1 if failed else 0

@@ -91,6 +91,80 @@ xmf3    vdd    vgate  vref   vss  sky130_fd_pr__nfet_03v3_nvt W=80 L=0.9 nf=4 ad
 xcref   vref   vss    sky130_fd_pr__cap_mim_m3_1 W=50 L=50                                                          $ 5 pF decoupling
 
 * ------------------------------------------------------------------------------
+* Supply detector
+* ------------------------------------------------------------------------------
+
+* A 5:7 divider of VDD is compared with vza, the unfiltered copy of VREF, so
+* the rising trip sits near 1.5 V at every corner. VREF itself must not be used:
+* its filter is bypassed only while fs is high, and at ss_cold a supply ramp
+* then left VREF low, the supply read as good, and fs never came. Once the
+* supply is good, one top unit is shorted and the falling trip moves to about
+* 1.4 V, so a 100 mV supply step at 1.62 V does not restart the window. The
+* divider and the comparator tail are off in power-down.
+xdsw    dtop   enb_o  vdd    vdd  sky130_fd_pr__pfet_01v8 W=1 L=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ opens the divider in power-down
+xdrt1   dtop   dhys   vss    sky130_fd_pr__res_high_po w=0.35 l=70                                                   $ 71 kOhm unit, 2 uA in the divider
+xdrt2   dhys   dt2    vss    sky130_fd_pr__res_high_po w=0.35 l=70                                                   $ divider unit
+xdrt3   dt2    dt3    vss    sky130_fd_pr__res_high_po w=0.35 l=70                                                   $ divider unit
+xdrt4   dt3    dt4    vss    sky130_fd_pr__res_high_po w=0.35 l=70                                                   $ divider unit
+xdrt5   dt4    vdiv   vss    sky130_fd_pr__res_high_po w=0.35 l=70                                                   $ divider unit
+xdrb1   vdiv   db1    vss    sky130_fd_pr__res_high_po w=0.35 l=70                                                   $ divider unit
+xdrb2   db1    db2    vss    sky130_fd_pr__res_high_po w=0.35 l=70                                                   $ divider unit
+xdrb3   db2    db3    vss    sky130_fd_pr__res_high_po w=0.35 l=70                                                   $ divider unit
+xdrb4   db3    db4    vss    sky130_fd_pr__res_high_po w=0.35 l=70                                                   $ divider unit
+xdrb5   db4    db5    vss    sky130_fd_pr__res_high_po w=0.35 l=70                                                   $ divider unit
+xdrb6   db5    db6    vss    sky130_fd_pr__res_high_po w=0.35 l=70                                                   $ divider unit
+xdrb7   db6    vss    vss    sky130_fd_pr__res_high_po w=0.35 l=70                                                   $ divider unit
+xdhys   dtop   nok    dhys   vdd  sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ shorts one unit once the supply is good
+
+* comparator
+* The output copy is 10 % wider than the diode, so with no tail current the
+* output rests high and the supply reads as not good.
+xdtail  dtail  nbias  vss    vss  sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ 1 uA
+xdin1   dmir   vza    dtail  vss  sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ low offset
+xdin2   dcmp   vdiv   dtail  vss  sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ low offset
+xdld    dmir   dmir   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ mirror load
+xdlo    dcmp   dmir   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=2.2 L=1 nf=1 ad=0.638 as=0.638 pd=4.78 ps=4.78      $ 10 % skew, rests not good
+xdcl    dcmp   en_o   vdd    vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ holds the output in power-down
+
+* ok = NOT dcmp, nok = NOT ok
+xdok1n  ok     dcmp   vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ minimum
+xdok1p  ok     dcmp   vdd    vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26     $ minimum
+xdok2n  nok    ok     vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ minimum
+xdok2p  nok    ok     vdd    vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26     $ minimum
+
+* ------------------------------------------------------------------------------
+* RANGE edge detector
+* ------------------------------------------------------------------------------
+
+* The slow inverter delays RANGE by 90 to 240 ns over the corners. While the
+* pin and its delayed copy differ, one of the two series pairs below empties
+* the timer capacitor, which restarts the window as an enable does.
+xrg1n   rngb   range  vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ light load on the range pin
+xrg1p   rngb   range  vdd    vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26     $ light load on the range pin
+xrg2n   rng    rngb   vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ minimum
+xrg2p   rng    rngb   vdd    vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26     $ minimum
+
+* Each side is two L = 10 um devices in series. A single L = 20 um device
+* left the power-down operating point without a solution at ss_cold.
+xrgdn1  rdly   rngb   nrgd   vss  sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ slow edge into crdly
+xrgdn2  nrgd   rngb   vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ slow edge into crdly
+xrgdp1  rdly   rngb   prgd   vdd  sky130_fd_pr__pfet_01v8 W=2.5 L=10 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58        $ slow edge into crdly
+xrgdp2  prgd   rngb   vdd    vdd  sky130_fd_pr__pfet_01v8 W=2.5 L=10 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58        $ slow edge into crdly
+xcrdly  rdly   vss    sky130_fd_pr__cap_mim_m3_1 W=10 L=10                                                          $ 0.2 pF
+xrg3n   rdlyb  rdly   vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ minimum
+xrg3p   rdlyb  rdly   vdd    vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    $ minimum
+xrg4n   rdlyd  rdlyb  vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ minimum
+xrg4p   rdlyd  rdlyb  vdd    vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    $ minimum
+
+* rising edge: rng high, rdlyd still low
+xrgr1   tcap   rng    nrgr   vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ empties 1.24 pF in a few ns
+xrgr2   nrgr   rdlyb  vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ empties 1.24 pF in a few ns
+
+* falling edge: rng low, rdlyd still high
+xrgf1   tcap   rngb   nrgf   vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ empties 1.24 pF in a few ns
+xrgf2   nrgf   rdlyd  vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ empties 1.24 pF in a few ns
+
+* ------------------------------------------------------------------------------
 * Fast-start timer
 * ------------------------------------------------------------------------------
 
@@ -98,6 +172,7 @@ xcref   vref   vss    sky130_fd_pr__cap_mim_m3_1 W=50 L=50                      
 * paired corners (low VDD with high capacitance and the reverse).
 xctmr   tcap   vss    sky130_fd_pr__cap_mim_m3_1 W=24.6 L=24.6                                                      $ 1.24 pF, 1 us at tt
 xtdis   tcap   enb_o  vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ empties the capacitor in power-down
+xtsup   tcap   nok    vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ holds the timer until the supply is good
 
 xt1n    t1     tcap   vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ weak, slow input ramp
 xt1p    t1     tcap   vdd    vdd  sky130_fd_pr__pfet_01v8 W=1.2 L=0.5 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98        $ weak, slow input ramp
@@ -115,9 +190,32 @@ xfsbp   fsb    fsi    vdd    vdd  sky130_fd_pr__pfet_01v8 W=2 L=0.3 nf=1 ad=0.58
 xfsn    fs     fsb    vss    vss  sky130_fd_pr__nfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ drives the switches of two blocks
 xfsp    fs     fsb    vdd    vdd  sky130_fd_pr__pfet_01v8 W=4 L=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58            $ drives the switches of two blocks
 
-* shaper reset
-xfsrbn  fsrb   fsi    vss    vss  sky130_fd_pr__nfet_01v8 W=0.5 L=0.3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58        $ one switch pair
-xfsrbp  fsrb   fsi    vdd    vdd  sky130_fd_pr__pfet_01v8 W=1 L=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ one switch pair
+* ------------------------------------------------------------------------------
+* Shaper reset delay
+* ------------------------------------------------------------------------------
+
+* The shaper reset opens about 0.35 us after fs falls. By then the preamplifier
+* output has taken its step from detector leakage (I Rf), and Ci takes it
+* instead of OUT. A second capacitor, held empty while fs is high, is charged
+* from its own 1 uA copy.
+xptmr2  rcap   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ 1 uA, as the timer
+xcrdl   rcap   vss    sky130_fd_pr__cap_mim_m3_1 W=14.6 L=14.6                                                      $ 0.43 pF, 0.35 us at tt
+xrdis1  rcap   fsi    vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ held empty while fs is high
+xrdis2  rcap   enb_o  vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ empties the capacitor in power-down
+
+xr1n    r1     rcap   vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ as t1
+xr1p    r1     rcap   vdd    vdd  sky130_fd_pr__pfet_01v8 W=1.2 L=0.5 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98        $ as t1
+xr2n    r2     r1     vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ minimum
+xr2p    r2     r1     vdd    vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26     $ minimum
+
+* fsri = NOR(r2, enb_o)
+xrnor1n fsri   r2     vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ minimum
+xrnor2n fsri   enb_o  vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ minimum
+xrnor1p fsri   r2     nrnor  vdd  sky130_fd_pr__pfet_01v8 W=1.68 L=0.3 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94    $ stacked pair
+xrnor2p nrnor  enb_o  vdd    vdd  sky130_fd_pr__pfet_01v8 W=1.68 L=0.3 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94    $ stacked pair
+
+xfsrbn  fsrb   fsri   vss    vss  sky130_fd_pr__nfet_01v8 W=0.5 L=0.3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58        $ one switch pair
+xfsrbp  fsrb   fsri   vdd    vdd  sky130_fd_pr__pfet_01v8 W=1 L=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ one switch pair
 xfsrn   fsr    fsrb   vss    vss  sky130_fd_pr__nfet_01v8 W=0.5 L=0.3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58        $ one switch pair
 xfsrp   fsr    fsrb   vdd    vdd  sky130_fd_pr__pfet_01v8 W=1 L=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ one switch pair
 

@@ -79,9 +79,16 @@ xmsink  sink   nsink  vss    vss  sky130_fd_pr__nfet_01v8 W=100 L=1 nf=10 ad=14.
 xcout   out    vss    sky130_fd_pr__cap_mim_m3_1 W=16 L=16                                                 $ 0.5 pF, phase margin
 
 * cascode gate decoupling
-xdecicas icas   vss    sky130_fd_pr__cap_mim_m3_1 W=45 L=45
-xdecpcas pcas   vss    sky130_fd_pr__cap_mim_m3_1 W=32 L=32
-xdecncas ncas   vss    sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+* The pcas decoupling is split evenly between VDD and VSS, so the folding node
+* takes about two thirds of the supply ripple at 1 MHz. On VDD alone the fold
+* follows the supply, couples through the gate-drain capacitance of xmic onto
+* icas, and the input drain moves by 6 % of the ripple, which reaches the input
+* through the gate-drain capacitance of xmin. On VSS alone the source current
+* follows the ripple. Split evenly, the two errors largely cancel at the output.
+xdecicas  icas  vss    sky130_fd_pr__cap_mim_m3_1 W=45 L=45
+xdecpcas1 pcas  vdd    sky130_fd_pr__cap_mim_m3_1 W=22.6 L=22.6  $ half of the former 32 x 32
+xdecpcas2 pcas  vss    sky130_fd_pr__cap_mim_m3_1 W=22.6 L=22.6  $ half of the former 32 x 32
+xdecncas  ncas  vss    sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 
 * ------------------------------------------------------------------------------
 * Feedback
@@ -97,10 +104,26 @@ xrf1    fb     gf     rfmid  in   sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 a
 xrf2    rfmid  gf     in     in   sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ Rf unit
 
 * Rf gate divider
-* The gate follows 0.42 of the output swing, which cancels the body effect of
-* Rf against the residue of Ri in the shaper. Change the ratio only with both.
-xcgf    gf     fb     sky130_fd_pr__cap_mim_m3_1 W=3.85 L=3.85  $ 32 fF
-xcgs    gf     vss    sky130_fd_pr__cap_mim_m3_1 W=4.58 L=4.58  $ 45 fF
+* With the bodies of Rf and Ri on their own wells, the gate follows half of
+* the output swing, which cancels the even-order error of both. The units sit
+* in one mirror-symmetric row. Parasitics on the drawn gf node shift the ratio,
+* so the drawn core needs its own count (see signoff/pending).
+xcgf1   gf     fb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2   $ 9.5 fF unit
+xcgf2   gf     fb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcgf3   gf     fb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcgf4   gf     fb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcgf5   gf     fb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcgf6   gf     fb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcgf7   gf     fb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcgf8   gf     fb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcgs1   gf     vss    sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcgs2   gf     vss    sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcgs3   gf     vss    sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcgs4   gf     vss    sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcgs5   gf     vss    sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcgs6   gf     vss    sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcgs7   gf     vss    sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcgs8   gf     vss    sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
 * Rf gate precharge and hold
 * The n-wells sit at vgf so that no junction on gf is biased, and the gate holds
@@ -128,14 +151,5 @@ xoffnsink nsink  enb    vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 a
 xoffncas ncas   enb    vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xofficas icas   enb    vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-* Estimates until the block is drawn.
-
-cwin    in     vss    150f   $ wire load estimate, input device and detector pad wiring
-cwfold  fold   vss    100f   $ wire load estimate, folding node across the input array
-cwout   out    vss    50f    $ wire load estimate, output to the shaper
 
 .ends preamp

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* replica.spice : gate bias for the Rf, Ri and Rdc MOS resistors
+* replica.spice : constant-resistance servo for the MOS resistor gates
 * ------------------------------------------------------------------------------
 
 .subckt replica ibias range vref sense vgf vgfo vgdc fs fsb en enb vdd vss
@@ -17,63 +17,154 @@ xrngp   rangeb range  vdd    vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=
 
 xpin    ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=58     $ 10 uA, pin near VDD - 0.45 V
 xpincl  ibias  en     vdd    vdd  sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ minimum switch
-
-xpwid   nwid   ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=24     $ 4.1 uA Widlar reference
-xpcopy  vcopy  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=23     $ copy current less the fast Rf current
-xpfol   vgfo   ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=24     $ follower bias, triode at ss_cold
 xpdc    nbias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4      $ Rdc mirror reference
 
-* ------------------------------------------------------------------------------
-* Temperature-tracking current
-* ------------------------------------------------------------------------------
+* copy current reference
+xpsk    nskd   ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=32 L=2 nf=8 ad=5.22 as=5.22 pd=41.4 ps=41.4    $ 1.45 uA into the sink diode
 
-* The mix mirror uses narrow units because its 62 gates are charged by the
-* Widlar current alone at wake-up. With the wide unit pmix took 0.45 us to settle.
-
-* The Rf diode current rises with temperature to offset the falling mobility.
-* high_po is used because the xhigh_po model carries no temperature
-* coefficient in ngspice, so its drift could not be checked.
-
-xnwid1  nwid   nwid   vss    vss  sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58           $ weak inversion
-xnwid2  nwid   nwid   vss    vss  sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58           $ weak inversion
-xnptat  pmix   nwid   nsrc   vss  sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=32     $ K = 16, weak inversion
-xrptat  nsrc   vss    vss    sky130_fd_pr__res_high_po w=0.69 l=50                                                   $ 24 kOhm
-xnwcl   nwid   enb    vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ minimum switch
-
-xpmix   pmix   pmix   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=24     $ 4.1 uA at tt
-xpmcl   pmix   en     vdd    vdd  sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ minimum switch
-xpslow  nfeed  pmix   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3      $ Rf diode current, slow range
-xpslow2 nfeed  pmix   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ trims slow peaking to 76 ns
-xpstep  nstep  pmix   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=41     $ added in the fast range
+* amplifier tails and output load
+xtdd1   tdd1   ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=36 L=2 nf=9 ad=5.8 as=5.8 pd=46.6 ps=46.6  $ 1.55 uA, copy pair tail
+xtdd2   tdd2   ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=36 L=2 nf=9 ad=5.8 as=5.8 pd=46.6 ps=46.6  $ 1.55 uA, reference pair tail, matches xtdd1
+xtcm1   tcm1   ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=36 L=2 nf=9 ad=5.8 as=5.8 pd=46.6 ps=46.6  $ 1.55 uA, upper midpoint pair
+xtcm2   tcm2   ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=36 L=2 nf=9 ad=5.8 as=5.8 pd=46.6 ps=46.6  $ 1.55 uA, lower midpoint pair
+xpfol   vgfo   ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=108 L=2 nf=27 ad=16.24 as=16.24 pd=126 ps=126  $ 4.66 uA output load, may enter triode at ss_cold
 
 * ------------------------------------------------------------------------------
-* Branch F
+* Midpoint filter
 * ------------------------------------------------------------------------------
 
-* The step current goes to the Rf units in the fast range and to the copy in
-* the slow range, so the copy current does not depend on the range.
-xsfast  nfeed  range  nstep  vdd  sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ minimum switch
-xsslow  vcopy  rangeb nstep  vdd  sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ matches xsfast
+* The preamp output equals IN at DC and carries every pulse, so the copies'
+* midpoint follows it through a filter of tens of microseconds. The filter is
+* bypassed while fs is high, after the preamp reset has set its output. The
+* n-wells sit at sense, so no junction on vmid is biased. With the wells at VDD
+* their leakage lifted vmid by 110 mV through the filter. The bypass uses low-Vt
+* devices because a standard pair was nearly off at ss_cold with vmid at 0.7 V.
+xmf1    sense  vss    mf1    sense sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 3.7 to 13 MOhm over the corners
+xmf2    mf1    vss    vmid   sense sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmfbn   sense  fs     vmid   vss  sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ low Vt, on at 0.7 V with a 1.62 V gate
+xmfbp   sense  fsb    vmid   sense sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ low Vt, shortest length
+xcmid   vmid   vss    sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4                                                   $ 2 pF
 
-xrf1    nfeed  vgf    vcopy  vcopy sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58    $ Rf unit
-xrf2    nfeed  vgf    vcopy  vcopy sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58    $ Rf unit
-xrf3    nfeed  vgf    vcopy  vcopy sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58    $ Rf unit
-xrf4    nfeed  vgf    vcopy  vcopy sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58    $ Rf unit
+* ------------------------------------------------------------------------------
+* Copies of the Rf unit
+* ------------------------------------------------------------------------------
 
-* vgf sits within 70 mV of VDD at ss_cold, too close for a current source.
-* The feed therefore drives the Rf drains at nfeed, and a PMOS follower lifts
-* vgf one Vsg above it, which leaves the feed sources 0.4 V of headroom.
-xfol    vss    nfeed  vgfo   vgfo sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ lifts vgf above the feed
-xcfeed  nfeed  vss    sky130_fd_pr__cap_mim_m3_1 W=5 L=5                                                            $ 50 fF, loop compensation
+* Eight units in parallel between rtop and rbot, in one isolated p-well tied to
+* the sensed midpoint. The midpoint loop centres rtop and rbot on vmid, so the
+* drop is symmetric and the copies have no body effect.
+xcp1    rtop   vgf    rbot   vmid sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ Rf unit
+xcp2    rtop   vgf    rbot   vmid sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ Rf unit
+xcp3    rtop   vgf    rbot   vmid sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ Rf unit
+xcp4    rtop   vgf    rbot   vmid sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ Rf unit
+xcp5    rtop   vgf    rbot   vmid sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ Rf unit
+xcp6    rtop   vgf    rbot   vmid sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ Rf unit
+xcp7    rtop   vgf    rbot   vmid sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ Rf unit
+xcp8    rtop   vgf    rbot   vmid sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ Rf unit
+cwcp    vmid   vref   28f                                                                                        $ copies p-well to deep n-well junction, 54 um2 and 30 um
+xddncp  vss    vref   sky130_fd_pr__model__parasitic__diode_ps2dn area=100 perim=40                                $ deep n-well to substrate
 
-* wake-up kick
-* In the slow range the feed alone needs 0.3 us to lift nfeed from VSS. The
-* kick charges it to about VREF - Vgs(lvt) and is off well below the final level.
-xkick   nkick  vref   nfeed  vss  sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ 10 uA order at start
-xkicksw nkick  enb    vdd    vdd  sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ open in power-down
-xfdcl   nfeed  enb    vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ minimum switch
+* ------------------------------------------------------------------------------
+* Reference drop
+* ------------------------------------------------------------------------------
 
-xcopy   vcopy  vcopy  vss    vss  sky130_fd_pr__nfet_01v8 W=10 L=0.3 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58           $ preamp input finger, 1.04 uA/um
+* Thirty-one equal high_po units divide VREF, and refhi - reflo spans two of
+* them (2 VREF / 31, 58 mV). The pair centre sits near the preamp level. A
+* smaller drop keeps the copies' large-signal R nearer the small-signal R of
+* Rf (2 % apart in the fast range and 8 % in the slow one at 75 mV), while a
+* larger one makes the amplifier offsets a smaller share of R.
+xrd1   vref   rd1    vss    sky130_fd_pr__res_high_po w=0.69 l=40                                              $ 18.5 kOhm unit
+xrd2   rd1    rd2    vss    sky130_fd_pr__res_high_po w=0.69 l=40
+xrd3   rd2    rd3    vss    sky130_fd_pr__res_high_po w=0.69 l=40
+xrd4   rd3    rd4    vss    sky130_fd_pr__res_high_po w=0.69 l=40
+xrd5   rd4    rd5    vss    sky130_fd_pr__res_high_po w=0.69 l=40
+xrd6   rd5    rd6    vss    sky130_fd_pr__res_high_po w=0.69 l=40
+xrd7   rd6    rd7    vss    sky130_fd_pr__res_high_po w=0.69 l=40
+xrd8   rd7    refhi  vss    sky130_fd_pr__res_high_po w=0.69 l=40
+xrd9   refhi  rd9    vss    sky130_fd_pr__res_high_po w=0.69 l=40
+xrd10  rd9    reflo  vss    sky130_fd_pr__res_high_po w=0.69 l=40
+xrd11  reflo  rd11   vss    sky130_fd_pr__res_high_po w=0.69 l=40
+xrd12  rd11   rd12   vss    sky130_fd_pr__res_high_po w=0.69 l=40
+xrd13  rd12   rd13   vss    sky130_fd_pr__res_high_po w=0.69 l=40
+xrd14  rd13   rd14   vss    sky130_fd_pr__res_high_po w=0.69 l=40
+xrd15  rd14   rd15   vss    sky130_fd_pr__res_high_po w=0.69 l=40
+xrd16  rd15   rd16   vss    sky130_fd_pr__res_high_po w=0.69 l=40
+xrd17  rd16   rd17   vss    sky130_fd_pr__res_high_po w=0.69 l=40
+xrd18  rd17   rd18   vss    sky130_fd_pr__res_high_po w=0.69 l=40
+xrd19  rd18   rd19   vss    sky130_fd_pr__res_high_po w=0.69 l=40
+xrd20  rd19   rd20   vss    sky130_fd_pr__res_high_po w=0.69 l=40
+xrd21  rd20   rd21   vss    sky130_fd_pr__res_high_po w=0.69 l=40
+xrd22  rd21   rd22   vss    sky130_fd_pr__res_high_po w=0.69 l=40
+xrd23  rd22   rd23   vss    sky130_fd_pr__res_high_po w=0.69 l=40
+xrd24  rd23   rd24   vss    sky130_fd_pr__res_high_po w=0.69 l=40
+xrd25  rd24   rd25   vss    sky130_fd_pr__res_high_po w=0.69 l=40
+xrd26  rd25   rd26   vss    sky130_fd_pr__res_high_po w=0.69 l=40
+xrd27  rd26   rd27   vss    sky130_fd_pr__res_high_po w=0.69 l=40
+xrd28  rd27   rd28   vss    sky130_fd_pr__res_high_po w=0.69 l=40
+xrd29  rd28   rd29   vss    sky130_fd_pr__res_high_po w=0.69 l=40
+xrd30  rd29   rd30   vss    sky130_fd_pr__res_high_po w=0.69 l=40
+xrd31  rd30   vss    vss    sky130_fd_pr__res_high_po w=0.69 l=40
+
+* ------------------------------------------------------------------------------
+* Drop amplifier
+* ------------------------------------------------------------------------------
+
+* Differential difference stage: the copy pair sees rtop - rbot and the
+* reference pair refhi - reflo. Equal pairs on equal tails balance when the two
+* differences are equal.
+xdda    drive  rtop   tdd1   tdd1 sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ strong inversion, linear over the drop
+xddb    ndl    rbot   tdd1   tdd1 sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ strong inversion, linear over the drop
+xddc    ndl    refhi  tdd2   tdd2 sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ matches the copy pair
+xddd    drive  reflo  tdd2   tdd2 sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ matches the copy pair
+xddm1   ndl    ndl    vss    vss  sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ 1.55 uA load
+xddm2   drive  ndl    vss    vss  sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ 1.55 uA load
+
+* output stage
+* The output device runs at the current density of the load diode, so drive
+* sits at the level of ndl and the load mirror carries no systematic offset.
+xout    vgfo   drive  vss    vss  sky130_fd_pr__nfet_01v8 W=6 L=4 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16          $ 4.66 uA, three fingers of xddm1
+xcc     vgfo   drive  sky130_fd_pr__cap_mim_m3_1 W=7 L=7                                                          $ 0.1 pF Miller compensation
+
+* The slow range has about three times the loop gain of the fast one, so it
+* gets 0.2 pF more Miller capacitance. The switch resistance adds a helpful zero.
+xccs    vgfo   ccs    sky130_fd_pr__cap_mim_m3_1 W=10 L=10                                                        $ 0.2 pF, slow range
+xccsw   ccs    range  drive  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum switch
+
+* ------------------------------------------------------------------------------
+* Midpoint loop
+* ------------------------------------------------------------------------------
+
+* The copies carry the sink current. Every sink is made of the same 1 um finger
+* as the diode: four fingers in the slow range and sixteen in the fast one. A
+* native follower feeds rtop, and an amplifier drives its gate until the mean
+* of rtop and rbot equals vmid.
+xskd    nskd   nskd   vss    vss  sky130_fd_pr__nfet_01v8 W=4 L=4 nf=4 ad=0.725 as=0.725 pd=6.16 ps=6.16        $ 1.45 uA diode
+xsk1    rbot   nskd   vss    vss  sky130_fd_pr__nfet_01v8 W=4 L=4 nf=4 ad=0.725 as=0.725 pd=6.16 ps=6.16        $ both ranges
+xsk2    nsk2   nskd   vss    vss  sky130_fd_pr__nfet_01v8 W=12 L=4 nf=12 ad=1.885 as=1.885 pd=15.77 ps=15.77  $ fast range only
+xsk2on  rbot   rangeb nsk2   vss  sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ small drop at 4 uA
+
+* rtop follower
+xtop    ntop   ycm    rtop   vss  sky130_fd_pr__nfet_03v3_nvt W=4 L=0.9 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ low Vgs keeps ycm under 1 V
+xtopsw  ntop   enb    vdd    vdd  sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ open in power-down, the native device leaks at Vgs = 0
+
+* midpoint amplifier
+xcma    ycm    rtop   tcm1   tcm1 sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58    $ weak inversion
+xcmb    ncl    vmid   tcm1   tcm1 sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58    $ weak inversion
+xcmc    ycm    rbot   tcm2   tcm2 sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58    $ matches the upper pair
+xcmd    ncl    vmid   tcm2   tcm2 sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58    $ matches the upper pair
+xcl1    ncl    ncl    vss    vss  sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ 1.55 uA load
+xcl2    ycm    ncl    vss    vss  sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ 1.55 uA load
+xccm    ycm    vss    sky130_fd_pr__cap_mim_m3_1 W=18 L=18                                                        $ 0.65 pF, dominant pole
+
+* ------------------------------------------------------------------------------
+* Power-down clamps
+* ------------------------------------------------------------------------------
+
+xdrvcl  drive  enb    vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ minimum switch
+xndlcl  ndl    enb    vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ minimum switch
+xnclcl  ncl    enb    vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ minimum switch
+xycmcl  ycm    enb    vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ minimum switch
+xnskcl  nskd   enb    vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ minimum switch
+xvgfcl  vgfo   enb    vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ minimum switch
 
 * ------------------------------------------------------------------------------
 * Branch DC

@@ -9,16 +9,16 @@
 * ------------------------------------------------------------------------------
 * Ri is five unit resistors kept as separate instances, so each one draws its
 * own mismatch like Rf in the preamp. They share an isolated p-well tied to
-* in, inside a deep n-well at VREF. With the well on mid, a node held only by
-* Ri and Ci, the operating point did not converge. The p-well junction is its
-* capacitance at 0.25 V reverse bias, because the kit's pw2dn diode model slows
-* every transient about tenfold.
+* mid, the side of Ci, inside a deep n-well at VREF. With the well on the
+* input side the body followed the signal and linearity_fast rose to 10 %. The
+* p-well junction is its capacitance at 0.25 V reverse bias, because the kit's
+* pw2dn diode model slows every transient about tenfold.
 
-xri1    in     gi     mid   in    sky130_fd_pr__nfet_01v8_lvt  W=0.5   L=3.5   nf=1   ad=0.145   as=0.145   pd=1.58   ps=1.58   $ Rf unit, Ri = Rf/5
-xri2    in     gi     mid   in    sky130_fd_pr__nfet_01v8_lvt  W=0.5   L=3.5   nf=1   ad=0.145   as=0.145   pd=1.58   ps=1.58
-xri3    in     gi     mid   in    sky130_fd_pr__nfet_01v8_lvt  W=0.5   L=3.5   nf=1   ad=0.145   as=0.145   pd=1.58   ps=1.58
-xri4    in     gi     mid   in    sky130_fd_pr__nfet_01v8_lvt  W=0.5   L=3.5   nf=1   ad=0.145   as=0.145   pd=1.58   ps=1.58
-xri5    in     gi     mid   in    sky130_fd_pr__nfet_01v8_lvt  W=0.5   L=3.5   nf=1   ad=0.145   as=0.145   pd=1.58   ps=1.58
+xri1    in     gi     mid   mid   sky130_fd_pr__nfet_01v8_lvt  W=0.5   L=3.5   nf=1   ad=0.145   as=0.145   pd=1.58   ps=1.58   $ Rf unit, Ri = Rf/5
+xri2    in     gi     mid   mid   sky130_fd_pr__nfet_01v8_lvt  W=0.5   L=3.5   nf=1   ad=0.145   as=0.145   pd=1.58   ps=1.58
+xri3    in     gi     mid   mid   sky130_fd_pr__nfet_01v8_lvt  W=0.5   L=3.5   nf=1   ad=0.145   as=0.145   pd=1.58   ps=1.58
+xri4    in     gi     mid   mid   sky130_fd_pr__nfet_01v8_lvt  W=0.5   L=3.5   nf=1   ad=0.145   as=0.145   pd=1.58   ps=1.58
+xri5    in     gi     mid   mid   sky130_fd_pr__nfet_01v8_lvt  W=0.5   L=3.5   nf=1   ad=0.145   as=0.145   pd=1.58   ps=1.58
 
 * Ri gate precharge and hold
 * The Ri gates float between fast-start windows, so their own capacitance makes
@@ -29,7 +29,7 @@ xgidm   gi     fs     gi    vgf   sky130_fd_pr__pfet_01v8      W=0.42  L=0.15  n
 xgidv   vgf    fs     vgf   vgf   sky130_fd_pr__pfet_01v8      W=0.42  L=0.15  nf=1   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ takes back the kick on vgf
 xgihold gi     vgf    vgf   vgf   sky130_fd_pr__pfet_01v8      W=0.42  L=4     nf=1   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ off device, sets the DC level
 
-cwri    in     vref               20f                                                                                           $ Ri p-well to deep n-well junction, 36 um2 and 24 um
+cwri    mid    vref               20f                                                                                           $ Ri p-well to deep n-well junction, 36 um2 and 24 um
 xddnri  vss    vref               sky130_fd_pr__model__parasitic__diode_ps2dn  area=64  perim=32                                 $ deep n-well to substrate
 
 xci     sum    mid                sky130_fd_pr__cap_mim_m3_1   W=22.2  L=22.2                                                   $ 1.0 pF
@@ -80,7 +80,7 @@ xmpcd   pcas   pcas   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=1.5   L=1     n
 * input pair and tail
 xmtail  tail   nbias  vss   vss   sky130_fd_pr__nfet_01v8      W=65    L=1     nf=13  ad=10.15   as=10.15   pd=74.06  ps=74.06  $ 135 uA
 xmin1   f2     sum    tail  vss   sky130_fd_pr__nfet_01v8_lvt  W=40    L=0.3   nf=8   ad=5.8     as=7.25    pd=42.32  ps=52.9   $ weak inversion, low Vt for tail headroom
-xmin2   f1     vref   tail  vss   sky130_fd_pr__nfet_01v8_lvt  W=40    L=0.3   nf=8   ad=5.8     as=7.25    pd=42.32  ps=52.9
+xmin2   f1     vreff  tail  vss   sky130_fd_pr__nfet_01v8_lvt  W=40    L=0.3   nf=8   ad=5.8     as=7.25    pd=42.32  ps=52.9
 
 * folding sources
 xmtop1  f1     ibias  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=168   L=1     nf=12  ad=24.36   as=28.42   pd=171.5  ps=200.1  $ 106 uA, 38 uA left for each branch
@@ -101,6 +101,17 @@ xcc     out    vss                sky130_fd_pr__cap_mim_m3_1   W=14    L=14     
 cwout   out    vss                50f                                                                                           $ wire load estimate
 cwmid   mid    vss                20f                                                                                           $ wire load estimate, Ri to Ci
 cwsum   sum    vss                20f                                                                                           $ wire load estimate, virtual ground
+
+* VREF filter
+* The OTA has a noise gain of 1 + Ci/Cs, about 6, from its reference input, and
+* VREF carries about 90 mV/V of supply ripple at 1 MHz, so the reference input
+* sits behind a filter near 120 kHz. The filter is shorted while fs is high and
+* follows VREF from then on.
+xrvf1   vref   vss    vrf1  vdd   sky130_fd_pr__pfet_01v8      W=0.42  L=10    nf=1   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ about 0.7 MOhm each
+xrvf2   vrf1   vss    vreff vdd   sky130_fd_pr__pfet_01v8      W=0.42  L=10    nf=1   ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xcvf    vreff  vss                sky130_fd_pr__cap_mim_m3_1   W=22.2  L=22.2                                                   $ 1 pF
+xswvfn  vref   fs     vreff vss   sky130_fd_pr__nfet_01v8_lvt  W=0.42  L=0.15  nf=1   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ low Vt at VREF, as the reset
+xswvfp  vref   fsb    vreff vdd   sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=0.35  nf=1   ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 
 * ------------------------------------------------------------------------------
 * Power-down clamps

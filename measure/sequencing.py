@@ -1,0 +1,99 @@
+# ------------------------------------------------------------------------------
+# sequencing.py : pulse error after enable, range and supply events
+# ------------------------------------------------------------------------------
+
+import numpy as np
+
+from . import pulse
+from .waveform import WaveformError
+
+SUPPLY_MIN = 1.62
+SUPPLY_TOLERANCE = 1e-3
+MIN_SWING = 0.1
+SEARCH = 0.3e-6
+
+
+def crossing(time, signal, level):
+    """First time the signal reaches the level from below."""
+    above = signal >= level
+    if above[0]:
+        raise WaveformError(f"the record starts above {level:g}")
+    if not np.any(above):
+        raise WaveformError(f"the signal never reaches {level:g}")
+    index = int(np.argmax(above))
+    return float(np.interp(level, signal[index - 1:index + 1], time[index - 1:index + 1]))
+
+
+def supply_ready(time, vdd):
+    """First time VDD reaches the bottom of its operating range.
+
+    The ss corner's supply ends exactly at that level, so a supply that stops
+    within 1 mV under it counts as reaching it where it stops.
+    """
+    top = float(np.max(vdd))
+    if top < SUPPLY_MIN - SUPPLY_TOLERANCE:
+        raise WaveformError(f"VDD stops at {top:.3f} V, under {SUPPLY_MIN} V")
+    return crossing(time, vdd, min(SUPPLY_MIN, top))
+
+
+def edge(time, signal):
+    """Time of the one transition of a logic signal, in either direction."""
+    low, high = np.min(signal), np.max(signal)
+    if high - low < MIN_SWING:
+        raise WaveformError("no edge: the signal hardly moves")
+    middle = 0.5 * (low + high)
+    above = signal > middle
+    changes = np.flatnonzero(np.diff(above.astype(int)))
+    if changes.size != 1:
+        raise WaveformError(f"{changes.size} edges, one expected")
+    index = int(changes[0])
+    segment = signal[index:index + 2]
+    if segment[0] > segment[1]:
+        segment, times = segment[::-1], time[index:index + 2][::-1]
+    else:
+        times = time[index:index + 2]
+    return float(np.interp(middle, segment, times))
+
+
+def window(time, signal, after):
+    """Length of the first high pulse of a logic signal that starts after the given time."""
+    level = 0.5 * np.max(signal)
+    later = time > after
+    high = signal[later] > level
+    rises = np.flatnonzero(~high[:-1] & high[1:])
+    if rises.size == 0:
+        # A window that never opens has no length, which its row reads as a miss.
+        return 0.0
+    falls = np.flatnonzero(high[:-1] & ~high[1:])
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        raise WaveformError("the window never closes")
+    times = time[later]
+    return float(times[falls[0] + 1] - times[rises[0] + 1])
+
+
+def early_error(table, event, output="v(out)", current="i(vcharge)"):
+    """(|early - late| / |late|, delay of the early pulse after the event) for a table of two pulses."""
+    early, late, delay = early_and_late(table, event, output, current)
+    return abs(early.peak - late.peak) / abs(late.peak), delay
+
+
+def early_peaking_error(table, event, output="v(out)", current="i(vcharge)"):
+    """|early - late| / late of the peaking times of the same two pulses."""
+    early, late, _ = early_and_late(table, event, output, current)
+    return abs(early.peaking - late.peaking) / late.peaking
+
+
+def early_and_late(table, event, output, current):
+    time = table["time"]
+    pulses = pulse.charge_pulses(time, table[current])
+    if len(pulses) != 2:
+        raise WaveformError(f"{len(pulses)} charge pulses, two expected")
+    if pulses[0][0] <= event:
+        raise WaveformError("the first pulse comes before the event")
+    # The peak is looked for within 300 ns of each pulse, four slow-range
+    # peaking times, so a baseline still drifting after a supply ramp is not
+    # taken for it.
+    early = pulse.measure(time, table[output], table[current], *pulses[0], until=min(pulses[1][0], pulses[0][1] + SEARCH))
+    late = pulse.measure(time, table[output], table[current], *pulses[1], until=pulses[1][1] + SEARCH)
+    return early, late, pulses[0][0] - event

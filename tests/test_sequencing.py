@@ -1,0 +1,193 @@
+# ------------------------------------------------------------------------------
+# test_sequencing.py : pulse error after enable, range and supply events
+# ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from measure import __main__ as benches
+from measure import sequencing
+from measure.pulse import ELECTRON, MIP_ELECTRONS
+from measure.waveform import WaveformError
+
+TAU = 25e-9
+MIP_CURRENT = MIP_ELECTRONS * ELECTRON / 1e-9
+EVENT = 1e-6
+FIRST = 3e-6
+SECOND = 11e-6
+STOP = 11.8e-6
+
+
+def two_pulses(early, late, baseline=0.7, taus=(TAU, TAU)):
+    """A CR-RC pulse of amplitude early at 3 us and late at 11 us, with a 1 ns charge each."""
+    time = np.union1d(np.arange(0, STOP, 5e-9),
+                      np.concatenate([np.arange(at - 0.2e-6, at + 0.6e-6, 0.2e-9) for at in (FIRST, SECOND)]))
+    current = np.zeros_like(time)
+    output = np.full_like(time, baseline)
+    for at, amplitude, tau in ((FIRST, early, taus[0]), (SECOND, late, taus[1])):
+        current[(time > at) & (time < at + 1e-9)] = MIP_CURRENT
+        after = np.clip(time - at - 0.5e-9, 0, None) / tau
+        output += amplitude * after * np.exp(1 - after)
+    return time, output, current
+
+
+def write(path, names, columns):
+    rows = np.column_stack(columns)
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def logic_step(time, at, rising):
+    level = np.clip((time - at) / 1e-9, 0, 1)
+    return 1.8 * (level if rising else 1 - level)
+
+
+# ------------------------------------------------------------------------------
+# Crossings and edges
+# ------------------------------------------------------------------------------
+
+def test_crossing_of_a_ramp():
+    time = np.linspace(0, 20e-6, 2001)
+    vdd = np.clip((time - 0.5e-6) / 10e-6, 0, 1) * 1.8
+    assert sequencing.crossing(time, vdd, 1.62) == pytest.approx(0.5e-6 + 9e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("final, expected", [(1.8, 0.5e-6 + 9e-6), (1.62, 10.5e-6), (1.6195, 10.5e-6)])
+def test_supply_ready(final, expected):
+    time = np.linspace(0, 20e-6, 2001)
+    vdd = np.clip((time - 0.5e-6) / 10e-6, 0, 1) * final
+    assert sequencing.supply_ready(time, vdd) == pytest.approx(expected, abs=15e-9)
+
+
+def test_supply_ready_refuses_a_low_supply():
+    time = np.linspace(0, 20e-6, 2001)
+    with pytest.raises(WaveformError):
+        sequencing.supply_ready(time, np.clip(time / 10e-6, 0, 1) * 1.6)
+
+
+def test_crossing_fails_when_never_reached_or_already_above():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(WaveformError):
+        sequencing.crossing(time, np.full_like(time, 1.5), 1.62)
+    with pytest.raises(WaveformError):
+        sequencing.crossing(time, np.full_like(time, 1.8), 1.62)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_edge_in_either_direction(rising):
+    time = np.linspace(0, 4e-6, 40001)
+    assert sequencing.edge(time, logic_step(time, 1e-6, rising)) == pytest.approx(1e-6 + 0.5e-9, abs=0.1e-9)
+
+
+def test_edge_refuses_a_flat_signal_and_two_edges():
+    time = np.linspace(0, 4e-6, 4001)
+    with pytest.raises(WaveformError):
+        sequencing.edge(time, np.full_like(time, 1.8))
+    with pytest.raises(WaveformError):
+        sequencing.edge(time, logic_step(time, 1e-6, True) - logic_step(time, 2e-6, True) + 1.8)
+
+
+def test_window_length():
+    time = np.linspace(0, 4e-6, 40001)
+    fast_start = logic_step(time, 1.2e-6, True) - logic_step(time, 2.3e-6, True)
+    assert sequencing.window(time, fast_start, 1e-6) == pytest.approx(1.1e-6, abs=0.2e-9)
+
+
+def test_window_refuses_one_that_never_closes():
+    time = np.linspace(0, 4e-6, 40001)
+    with pytest.raises(WaveformError):
+        sequencing.window(time, logic_step(time, 1.2e-6, True), 1e-6)
+
+
+def test_window_that_never_opens_has_no_length():
+    time = np.linspace(0, 4e-6, 40001)
+    fast_start = logic_step(time, 0.5e-6, True) - logic_step(time, 0.8e-6, True)
+    assert sequencing.window(time, fast_start, 1e-6) == 0.0
+
+
+# ------------------------------------------------------------------------------
+# Early pulse against the settled one
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("early, late, expected", [(24.25e-3, 25e-3, 3.0), (25e-3, 24.25e-3, 3.0928),
+                                                   (-24.25e-3, -25e-3, 3.0)])
+def test_early_error_both_orders_and_signs(early, late, expected):
+    time, output, current = two_pulses(early, late)
+    error, delay = sequencing.early_error({"time": time, "v(out)": output, "i(vcharge)": current}, EVENT)
+    assert error * 100 == pytest.approx(expected, rel=2e-3)
+    assert delay == pytest.approx(FIRST - EVENT, abs=1e-9)
+
+
+@pytest.mark.parametrize("taus, expected", [((75e-9, 25e-9), 200.0), ((25e-9, 75e-9), 66.667),
+                                            ((25e-9, 25e-9), 0.0)])
+def test_early_peaking_error_both_orders(taus, expected):
+    time, output, current = two_pulses(25e-3, 25e-3, taus=taus)
+    error = sequencing.early_peaking_error({"time": time, "v(out)": output, "i(vcharge)": current}, EVENT)
+    assert error * 100 == pytest.approx(expected, abs=2.0)
+
+
+def test_early_error_refuses_a_pulse_before_the_event():
+    time, output, current = two_pulses(25e-3, 25e-3)
+    with pytest.raises(WaveformError):
+        sequencing.early_error({"time": time, "v(out)": output, "i(vcharge)": current}, 4e-6)
+
+
+def test_early_error_refuses_one_pulse():
+    time, output, current = two_pulses(25e-3, 25e-3)
+    current[time > 5e-6] = 0
+    with pytest.raises(WaveformError):
+        sequencing.early_error({"time": time, "v(out)": output, "i(vcharge)": current}, EVENT)
+
+
+# ------------------------------------------------------------------------------
+# Bench handlers
+# ------------------------------------------------------------------------------
+
+RANGE_COLUMNS = ["time", "v(out)", "i(vcharge)", "v(range)", "v(xchan.xcore.fs)"]
+
+
+def range_table(path, early, rising, length):
+    time, output, current = two_pulses(early, 25e-3)
+    fast_start = logic_step(time, EVENT + 5e-9, True) - logic_step(time, EVENT + 5e-9 + length, True)
+    write(path, RANGE_COLUMNS, [time, output, current, logic_step(time, EVENT, rising), fast_start])
+
+
+def test_range_bench_prints_both_directions(tmp_path):
+    range_table(tmp_path / "range_up.txt", 24.5e-3, True, 1.0e-6)
+    range_table(tmp_path / "range_down.txt", 23e-3, False, 1.3e-6)
+    figures = benches.range_bench(tmp_path)
+    assert [name for name, _ in figures] == ["error_pct", "error_pct", "peaking_error_pct", "peaking_error_pct",
+                                             "window_us", "window_us"]
+    values = [value for _, value in figures]
+    assert values[0] == pytest.approx(2.0, rel=2e-3)
+    assert values[1] == pytest.approx(8.0, rel=2e-3)
+    assert values[2] == pytest.approx(0.0, abs=2.0)
+    assert values[3] == pytest.approx(0.0, abs=2.0)
+    assert values[4] == pytest.approx(1.0, abs=1e-3)
+    assert values[5] == pytest.approx(1.3, abs=1e-3)
+
+
+def test_range_bench_needs_both_tables(tmp_path):
+    range_table(tmp_path / "range_up.txt", 25e-3, True, 1.0e-6)
+    with pytest.raises(WaveformError):
+        benches.range_bench(tmp_path)
+
+
+def test_power_on_bench(tmp_path):
+    time, output, current = two_pulses(24e-3, 25e-3)
+    vdd = np.clip(time / 1.2e-6, 0, 1) * 1.8
+    write(tmp_path / "power_on.txt", ["time", "v(out)", "i(vcharge)", "v(vdd)"], [time, output, current, vdd])
+    assert benches.power_on_bench(tmp_path)["error_pct"] == pytest.approx(4.0, rel=2e-3)
+
+
+def test_power_on_bench_refuses_a_garbled_table(tmp_path):
+    (tmp_path / "power_on.txt").write_text("time v(out) i(vcharge) v(vdd)\n0 0.7 0 0\n1e-9 0.7 x 0.1\n")
+    with pytest.raises(WaveformError):
+        benches.power_on_bench(tmp_path)
+
+
+def test_power_on_bench_needs_the_supply_column(tmp_path):
+    time, output, current = two_pulses(25e-3, 25e-3)
+    write(tmp_path / "power_on.txt", ["time", "v(out)", "i(vcharge)"], [time, output, current])
+    with pytest.raises(WaveformError):
+        benches.power_on_bench(tmp_path)

@@ -7,9 +7,12 @@ constant, so the preamplifier is also the CR differentiator. An active shaper is
 integrator. Its input resistor Ri is the same lvt device as Rf, in series with Ci into the
 virtual ground, and its feedback is Cs with a weak pfet_01v8_lvt (Rdc) that only holds the DC
 level. An nfet_03v3_nvt source follower drives the 2 pF pad. A regular-cascode bias generator
-mirrors a 20 uA reference into every block and times a fast-start window after enable. A
-replica with no feedback amplifier sets the gates of all MOS resistors, and the range pin
-retunes it, so one set of capacitors serves both the 25 ns and the 75 ns peaking time.
+mirrors a 20 uA reference into every block and times a fast-start window after enable, after
+every RANGE edge and once the supply is in range. A replica servo holds eight copies of the Rf
+unit at a fixed resistance, a fraction of VREF over a current mirrored from IREF, and drives
+the gate line of all MOS resistors. The range pin changes that current, so one set of
+capacitors serves both the 25 ns and the 75 ns peaking time. Rf, Ri and the copies sit in
+isolated p-wells, so they carry no body effect.
 
 ```
             Cf (MIM)                               Cs (MIM)
@@ -26,8 +29,14 @@ IN --+---+-[>OTA1]+-------MOS------||----------+-[>OTA2]--+--[SF]-- OUT
 
 The noise figures come from ngspice .noise on the continuous-time circuit. The Rf and Ri gates
 hold a copy of vgf sampled during the fast-start window and then follow their own terminals
-(Rf through a MIM divider), which cancels most of the even-order error of the MOS resistors.
-Cf is 100 fF with Rf made of two units in series, Ci is 1.0 pF and Cs is 196 fF.
+(Rf through a MIM divider at half the output swing), which cancels most of the even-order error
+of the MOS resistors. Cf is 100 fF with Rf made of two units in series, Ci is 1.0 pF and Cs is
+196 fF.
+
+The preamplifier is drawn (`layout/preamp.py`, 788 by 76 um, `doc/preamp_layout.png`). Its
+configuration `signoff/preamp.toml` checks DRC, LVS and the extracted loop. The channel rows
+still simulate its schematic, because two rows fail with the extracted core (see
+`signoff/pending`).
 
 ## 1 Results
 
@@ -87,21 +96,29 @@ The channel is the subcircuit `channel` in `spice/channel.spice`. Its pins are l
 | VSS   | supply    | ground |
 
 The blocks are flat subcircuits under `spice/`, one per file, listed below with their port
-order. `fb` is the return of each OTA's feedback network. The channel ties it to the OTA output,
-and the stability benches open that wire for their Tian probe.
+order. `fb` is the return of each OTA's feedback network and `vgfo` the output of the replica's
+resistance servo. The channel ties each to the node it drives (the OTA output, the vgf line), and
+the stability benches open that wire for their Tian probe.
 
 | Block   | Ports |
 |---------|-------|
-| preamp  | `in out fb ibias vgf fs fsb en enb vdd vss` |
-| shaper  | `in out fb vref ibias vgf vgdc fs fsb en enb vdd vss` |
+| preamp  | `in out fb ibias vgf vref fs fsb en enb vdd vss` |
+| shaper  | `in out fb vref ibias vgf vgdc fs fsb fsr fsrb en enb vdd vss` |
 | buffer  | `in out ibias en enb vdd vss` |
-| biasgen | `iref en ib_pre ib_sh ib_buf ib_rep vref fs fsb en_o enb_o vdd vss` |
-| replica | `ibias range vref vgf vgdc en enb vdd vss` |
+| biasgen | `iref en range ib_pre ib_sh ib_buf ib_rep vref fs fsb fsr fsrb en_o enb_o vdd vss` |
+| replica | `ibias range vref sense vgf vgfo vgdc fs fsb en enb vdd vss` |
+
+`fs` is the fast-start window, started by EN once the supply detector reads VDD in range and
+restarted by every RANGE edge. `fsr` releases the shaper's reset about 0.35 us after `fs`, so
+that the step of detector leakage at the preamplifier output is taken by Ci. `vref` also biases
+the deep n-wells under Rf, Ri and the replica copies. `sense` is the preamplifier output, whose
+DC level the replica copies are centred on.
 
 ## 3 Use
 
-A fresh machine needs ngspice and the sign-off command `signoff`, both on the PATH, and the
-Python packages in `requirements.txt`. Two commands cover the work:
+A fresh machine needs ngspice, Magic and the sign-off command `signoff`, all on the PATH, and
+the Python packages in `requirements.txt`. Only a last line of SIGNOFF PASS from `signoff` is
+signed off. Two commands cover the work:
 
 ```
 python3 -m pip install -r requirements.txt && make pulses    # 1 MIP at typical, both ranges and polarities: doc/pulses.png
@@ -110,8 +127,10 @@ make check                                                   # tests, then sign-
 
 `make check` is what CI runs (`.ci/run`). It runs the measurement tests with pytest, then
 `signoff run` on each configuration in `signoff/`, prints each run's wall time and then the open
-items of `signoff/pending`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that every failing item is on the pending list. `make sizing` builds the gm/ID tables and sizes
+items of `signoff/pending`. SIGNOFF OPEN means that every failing item is on the pending list.
+`make layout` draws the preamplifier into `build/gds/` from Magic's device cells and writes its
+merged extracted netlist, and `make layout-png` its picture. `make crossings` runs each block's
+short bench at the crossed corners of `records/crossings.toml` and writes `records/crossings.md`. `make sizing` builds the gm/ID tables and sizes
 the input transistor. pygmid drives Spectre for its sweeps, so `design/gmid.py` sweeps the kit
 devices in ngspice with numpy instead.
 
@@ -125,6 +144,8 @@ The table below lists where each part lives.
 | `benches/` | one ngspice deck per bench, sharing `fixture.spice` (detector, reference, controls, pad) |
 | `measure/` | Python measurements that read the decks' `wrdata` tables and print figures |
 | `design/` | gm/ID tables and input-transistor sizing |
+| `layout/` | gdstk script of the drawn preamplifier, its extraction and its picture |
+| `records/` | runs outside CI: crossed corners and the extracted core |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
-| `tests/` | pytest cases of the measurement code; `tests/cases/` is written by `make_cases.py` |
+| `tests/` | pytest cases of the measurement code; `tests/cases/` is written by `make_cases.py`; `tests/faults/` holds the planted faults |
 | `doc/` | design review, design notes and plots |

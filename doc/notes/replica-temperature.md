@@ -41,3 +41,11 @@ Attempt 3 is in the circuit. Its figures come from `signoff run signoff/channel.
 2026-12-19, after the feedback capacitor was halved, wire-load estimates were added and both
 ranges were re-centred; the slow range gives 106.0 ns and 54.6 ns at the same two ends (limit 60 to 90 ns). The rows
 peaking_fast_temperature and peaking_slow_temperature stay open with these figures.
+
+## 6. Constant-resistance servo
+
+The replica now holds the copies at a resistance set by VREF and IREF alone, and the rows
+peaking_fast_temperature and peaking_slow_temperature are met: 28.0 to 29.2 ns and 88.0 to
+89.4 ns at ss_cold, 22.0 to 23.6 ns and 65.6 to 66.6 ns at ff_hot, over both temperature ends
+(`signoff sim signoff/channel.toml BENCH --corner C --samples 0` on 2026-12-20, with the
+extracted preamplifier core). The slow range at ss_cold keeps only 0.6 ns to its limit.

@@ -18,7 +18,6 @@ solution hard to find.
 
 Each p-well junction is its capacitance at 0.25 V of reverse bias, worked out from the kit's
 pw2dn area and perimeter terms (15 fF for the Rf well, 20 fF for the Ri well), and is listed
-beside the wire-load estimates. The deep n-well to substrate junctions stay kit diodes. The Ri
-well is tied to the shaper input, which carries no DC drop across Ri either. The pulse at tt
-is 24.2 ns with 24.2 mV/MIP (`signoff sim signoff/channel.toml pulse_fast --corner tt
---samples 0`).
+beside the wire-load estimates. The deep n-well to substrate junctions stay kit diodes. With
+the junction as a capacitor the Ri well ties to `mid` and the operating point converges (see
+wells-linearity.md).
