@@ -13,23 +13,12 @@ import pytest
 from measure import __main__ as benches
 from measure import frontend
 from measure.waveform import WaveformError
+from tests.cases.make_cases import write
 
 ROOT = Path(__file__).resolve().parent.parent
 ELECTRON = 1.602176634e-19
 MIP = 11000 * ELECTRON
 BASELINE = 0.7
-
-
-def write(path, columns):
-    names, data = [], []
-    for name, values in columns.items():
-        parts = (values.real, values.imag) if np.iscomplexobj(values) else (values,)
-        for part in parts:
-            names.append(name)
-            data.append(part)
-    rows = np.column_stack(data)
-    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def low_pass(frequency, gain, corner):

@@ -10,23 +10,10 @@ import pytest
 from measure import __main__ as benches
 from measure import replica
 from measure.waveform import WaveformError
+from tests.cases.make_cases import write
 
 FREQUENCY = np.logspace(3, 10, 141)
 UNITY = 3e6
-
-
-def write(path, columns):
-    names, data = [], []
-    for name, values in columns.items():
-        parts = (values.real, values.imag) if np.iscomplexobj(values) else (values,)
-        for part in parts:
-            names.append(name)
-            data.append(part)
-    rows = np.column_stack(data)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{value: .12e}" for value in row) + "\n")
 
 
 def two_pole(second_pole):
