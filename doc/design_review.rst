@@ -123,7 +123,7 @@ that shows whether the fix works.
      - ENC at ff, 1.62 V, 85 C is 775 e on the schematic, and extraction may use the rest of the margin.
      - risks enc_fast on the extracted core
      - Short input wiring in the drawn core, the input array next to Rf and Cf.
-     - enc on the extracted core at tt, ss_cold and ff_hot (651, 595 and 734 e) and at ff, 1.62 V, 85 C in records/crossings.md
+     - enc on the extracted core: 651, 595 and 734 e at tt, ss_cold and ff_hot, and 750 e at ff, 1.62 V, 85 C (768 e on the schematic, records/crossings.md)
    * - 15
      - Headroom gained by wider units puts the slow range in moderate inversion.
      - blocks peaking_slow on that route

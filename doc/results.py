@@ -83,7 +83,7 @@ def others(entries):
     text = []
     for corner in dict.fromkeys(entry["where"].split()[0] for entry in samples):
         spread = [float(entry["value"]) for entry in samples if entry["where"].split()[0] == corner]
-        text.append(f"{min(spread):.4g} to {max(spread):.4g} over {len(spread)} samples at {corner}")
+        text.append(f"{min(spread):.4g} to {max(spread):.4g}, {len(spread)} values of mismatch samples at {corner}")
     text += [f"{float(entry['value']):.4g} ({entry['where']})" for entry in rest]
     return ", ".join(text)
 
@@ -105,7 +105,8 @@ def render(rows, when):
     open_rows = pending()
     crossed = crossings()
     figures = {spec["name"]: spec["figure"] for spec in spec_rows(("channel.limits.toml", "channel.toml",
-                                                                    "preamp.limits.toml"))}
+                                                                    "preamp.limits.toml"))
+               if "samples" not in spec}
     for name, entries, summary in rows:
         limit, unit, status = summary[1], summary[3], summary[7]
         if f"channel:spec:{name}" in open_rows:

@@ -22,4 +22,5 @@ The vgf headroom misses in the same way at ss_cold and stands in signoff/pending
 85 C, where vgf also settles last after enable, it sits 24 mV under VDD, but the link between
 the two was not simulated apart. Both are listed in signoff/pending under crossings. Every other figure met its limit: the peaking time (28.8 ns and 87.6 ns at ss,
 1.62 V, 85 C), the loop margins (at least 63 degrees), the baseline (631 to 722 mV) and the
-ENC at ff, 1.62 V, 85 C (768 e).
+ENC at ff, 1.62 V, 85 C (768 e). With the extracted preamplifier core the ENC there is 750 e
+(`signoff sim records/extracted.toml enc --corner ff_hot_low_supply --samples 0`).
