@@ -125,10 +125,10 @@ def range_bench(folder):
     for name in ("up", "down"):
         table = read(folder / f"range_{name}.txt", ["time", OUTPUT, CHARGE, "v(range)", "v(xchan.xcore.fs)"])
         switch = sequencing.edge(table["time"], table["v(range)"])
-        error, delay = sequencing.early_error(table, switch, OUTPUT, CHARGE)
+        error, peaking, delay = sequencing.early_error(table, switch, OUTPUT, CHARGE)
         sys.stderr.write(f"range {name}: first pulse {1e6 * delay:.3f} us after the edge\n")
         errors.append(("error_pct", error * 100))
-        peakings.append(("peaking_error_pct", sequencing.early_peaking_error(table, switch, OUTPUT, CHARGE) * 100))
+        peakings.append(("peaking_error_pct", peaking * 100))
         windows.append(("window_us", sequencing.window(table["time"], table["v(xchan.xcore.fs)"], switch) * 1e6))
     return errors + peakings + windows
 
@@ -136,7 +136,7 @@ def range_bench(folder):
 def power_on_bench(folder):
     table = read(folder / "power_on.txt", ["time", OUTPUT, CHARGE, "v(vdd)"])
     ready = sequencing.supply_ready(table["time"], table["v(vdd)"])
-    error, delay = sequencing.early_error(table, ready, OUTPUT, CHARGE)
+    error, _, delay = sequencing.early_error(table, ready, OUTPUT, CHARGE)
     sys.stderr.write(f"first pulse {1e6 * delay:.3f} us after VDD reaches {sequencing.SUPPLY_MIN} V\n")
     return {"error_pct": error * 100}
 

@@ -73,18 +73,8 @@ def window(time, signal, after):
 
 
 def early_error(table, event, output="v(out)", current="i(vcharge)"):
-    """(|early - late| / |late|, delay of the early pulse after the event) for a table of two pulses."""
-    early, late, delay = early_and_late(table, event, output, current)
-    return abs(early.peak - late.peak) / abs(late.peak), delay
-
-
-def early_peaking_error(table, event, output="v(out)", current="i(vcharge)"):
-    """|early - late| / late of the peaking times of the same two pulses."""
-    early, late, _ = early_and_late(table, event, output, current)
-    return abs(early.peaking - late.peaking) / late.peaking
-
-
-def early_and_late(table, event, output, current):
+    """(|early - late| / |late| of the peaks, the same of the peaking times, delay of the early
+    pulse after the event) for a table of two pulses."""
     time = table["time"]
     pulses = pulse.charge_pulses(time, table[current])
     if len(pulses) != 2:
@@ -96,4 +86,5 @@ def early_and_late(table, event, output, current):
     # taken for it.
     early = pulse.measure(time, table[output], table[current], *pulses[0], until=min(pulses[1][0], pulses[0][1] + SEARCH))
     late = pulse.measure(time, table[output], table[current], *pulses[1], until=pulses[1][1] + SEARCH)
-    return early, late, pulses[0][0] - event
+    return (abs(early.peak - late.peak) / abs(late.peak), abs(early.peaking - late.peaking) / late.peaking,
+            pulses[0][0] - event)

@@ -113,7 +113,7 @@ def test_window_that_never_opens_has_no_length():
                                                    (-24.25e-3, -25e-3, 3.0)])
 def test_early_error_both_orders_and_signs(early, late, expected):
     time, output, current = two_pulses(early, late)
-    error, delay = sequencing.early_error({"time": time, "v(out)": output, "i(vcharge)": current}, EVENT)
+    error, _, delay = sequencing.early_error({"time": time, "v(out)": output, "i(vcharge)": current}, EVENT)
     assert error * 100 == pytest.approx(expected, rel=2e-3)
     assert delay == pytest.approx(FIRST - EVENT, abs=1e-9)
 
@@ -122,7 +122,7 @@ def test_early_error_both_orders_and_signs(early, late, expected):
                                             ((25e-9, 25e-9), 0.0)])
 def test_early_peaking_error_both_orders(taus, expected):
     time, output, current = two_pulses(25e-3, 25e-3, taus=taus)
-    error = sequencing.early_peaking_error({"time": time, "v(out)": output, "i(vcharge)": current}, EVENT)
+    _, error, _ = sequencing.early_error({"time": time, "v(out)": output, "i(vcharge)": current}, EVENT)
     assert error * 100 == pytest.approx(expected, abs=2.0)
 
 
