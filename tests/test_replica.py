@@ -63,23 +63,22 @@ def test_missing_state_fails(tmp_path):
         replica.margins(tmp_path)
 
 
-def test_garbled_probe_fails(tmp_path):
-    for state in replica.STATES:
-        write_probe(tmp_path, state, two_pole(UNITY))
-    path = tmp_path / f"loop_{replica.STATES[1]}_i.txt"
-    lines = path.read_text().splitlines()
+def garble(lines):
     lines[20] = lines[20].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(WaveformError):
-        replica.margins(tmp_path)
+    return lines
 
 
-def test_unequal_grids_fail(tmp_path):
+def shorten(lines):
+    return lines[:-10]
+
+
+@pytest.mark.parametrize("table, damage", [(f"loop_{replica.STATES[1]}_i.txt", garble),
+                                           (f"loop_{replica.STATES[2]}_v.txt", shorten)])
+def test_damaged_probe_fails(tmp_path, table, damage):
     for state in replica.STATES:
         write_probe(tmp_path, state, two_pole(UNITY))
-    path = tmp_path / f"loop_{replica.STATES[2]}_v.txt"
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[:-10]) + "\n")
+    path = tmp_path / table
+    path.write_text("\n".join(damage(path.read_text().splitlines())) + "\n")
     with pytest.raises(WaveformError):
         replica.margins(tmp_path)
 
