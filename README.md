@@ -52,7 +52,7 @@ open item stands in `signoff/pending` with its figure. The table below is writte
 `make results`.
 
 <!-- results: written by doc/results.py -->
-Figures of `signoff run` on signoff/channel.toml and signoff/preamp.toml on 2026-12-20. The channel
+Figures of `signoff run` on signoff/channel.toml and signoff/preamp.toml on 2026-12-20 in a clean-clone CI run of commit dba42a7. The channel
 rows simulate the transistor-level schematic with estimated wire loads. A figure marked e comes
 from the extracted preamplifier. Other runs lists mismatch, the temperature ends and the crossed
 corners of records/crossings.md, which is written by its own run. Status is signoff's verdict on
