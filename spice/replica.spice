@@ -15,12 +15,78 @@ xrngp   rangeb range  vdd    vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=
 * PMOS mirror
 * ------------------------------------------------------------------------------
 
-xpin    ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=58     $ 10 uA, pin near VDD - 0.45 V
+* The diode is 58 separate units of the mirror finger. As one device with m=58
+* it would carry the mismatch of a single 8 um2 finger, which moved vgf by 20 mV
+* (one sigma) in the fast range.
+xpin1   ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ 10 uA in all, pin near VDD - 0.45 V
+xpin2   ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin3   ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin4   ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin5   ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin6   ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin7   ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin8   ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin9   ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin10  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin11  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin12  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin13  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin14  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin15  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin16  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin17  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin18  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin19  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin20  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin21  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin22  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin23  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin24  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin25  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin26  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin27  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin28  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin29  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin30  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin31  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin32  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin33  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin34  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin35  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin36  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin37  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin38  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin39  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin40  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin41  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin42  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin43  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin44  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin45  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin46  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin47  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin48  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin49  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin50  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin51  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin52  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin53  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin54  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin55  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin56  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin57  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin58  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpincl  ibias  en     vdd    vdd  sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ minimum switch
 xpdc    nbias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4      $ Rdc mirror reference
 
 * copy current reference
-xpsk    nskd   ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=32 L=2 nf=8 ad=5.22 as=5.22 pd=41.4 ps=41.4    $ 1.45 uA into the sink diode
+* Four units of the former 1.45 uA reference feed a four times larger sink
+* diode, so the copy current keeps its ratio to IREF at every corner and its
+* mismatch halves.
+xpsk1   nskd   ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=32 L=2 nf=8 ad=5.22 as=5.22 pd=41.4 ps=41.4    $ 5.8 uA in all into the sink diode
+xpsk2   nskd   ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=32 L=2 nf=8 ad=5.22 as=5.22 pd=41.4 ps=41.4
+xpsk3   nskd   ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=32 L=2 nf=8 ad=5.22 as=5.22 pd=41.4 ps=41.4
+xpsk4   nskd   ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=32 L=2 nf=8 ad=5.22 as=5.22 pd=41.4 ps=41.4
 
 * amplifier tails and output load
 xtdd1   tdd1   ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=36 L=2 nf=9 ad=5.8 as=5.8 pd=46.6 ps=46.6  $ 1.55 uA, copy pair tail
@@ -67,11 +133,14 @@ xddncp  vss    vref   sky130_fd_pr__model__parasitic__diode_ps2dn area=100 perim
 * Reference drop
 * ------------------------------------------------------------------------------
 
-* Thirty-one equal high_po units divide VREF, and refhi - reflo spans two of
-* them (2 VREF / 31, 58 mV). The pair centre sits near the preamp level. A
-* smaller drop keeps the copies' large-signal R nearer the small-signal R of
-* Rf (2 % apart in the fast range and 8 % in the slow one at 75 mV), while a
-* larger one makes the amplifier offsets a smaller share of R.
+* Thirty-one high_po units divide VREF, and refhi - reflo spans two of them
+* (2 VREF / 31, 58 mV). The pair centre sits near the preamp level. A smaller
+* drop keeps the copies' large-signal R nearer the small-signal R of Rf (2 %
+* apart in the fast range and 8 % in the slow one at 75 mV), while a larger
+* one makes the amplifier offsets a smaller share of R. The two drop units are
+* 0.6 % shorter than the rest. This takes back the 0.5 % that the larger drop
+* amplifier adds to R at ss_cold, where the slow range peaks 1.2 ns under its
+* limit.
 xrd1   vref   rd1    vss    sky130_fd_pr__res_high_po w=0.69 l=40                                              $ 18.5 kOhm unit
 xrd2   rd1    rd2    vss    sky130_fd_pr__res_high_po w=0.69 l=40
 xrd3   rd2    rd3    vss    sky130_fd_pr__res_high_po w=0.69 l=40
@@ -80,8 +149,8 @@ xrd5   rd4    rd5    vss    sky130_fd_pr__res_high_po w=0.69 l=40
 xrd6   rd5    rd6    vss    sky130_fd_pr__res_high_po w=0.69 l=40
 xrd7   rd6    rd7    vss    sky130_fd_pr__res_high_po w=0.69 l=40
 xrd8   rd7    refhi  vss    sky130_fd_pr__res_high_po w=0.69 l=40
-xrd9   refhi  rd9    vss    sky130_fd_pr__res_high_po w=0.69 l=40
-xrd10  rd9    reflo  vss    sky130_fd_pr__res_high_po w=0.69 l=40
+xrd9   refhi  rd9    vss    sky130_fd_pr__res_high_po w=0.69 l=39.75                                           $ drop unit
+xrd10  rd9    reflo  vss    sky130_fd_pr__res_high_po w=0.69 l=39.75                                           $ drop unit
 xrd11  reflo  rd11   vss    sky130_fd_pr__res_high_po w=0.69 l=40
 xrd12  rd11   rd12   vss    sky130_fd_pr__res_high_po w=0.69 l=40
 xrd13  rd12   rd13   vss    sky130_fd_pr__res_high_po w=0.69 l=40
@@ -111,33 +180,44 @@ xrd31  rd30   vss    vss    sky130_fd_pr__res_high_po w=0.69 l=40
 * Differential difference stage: the copy pair sees rtop - rbot and the
 * reference pair refhi - reflo. Equal pairs on equal tails balance when the two
 * differences are equal.
-xdda    drive  rtop   tdd1   tdd1 sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ strong inversion, linear over the drop
-xddb    ndl    rbot   tdd1   tdd1 sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ strong inversion, linear over the drop
-xddc    ndl    refhi  tdd2   tdd2 sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ matches the copy pair
-xddd    drive  reflo  tdd2   tdd2 sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ matches the copy pair
-xddm1   ndl    ndl    vss    vss  sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ 1.55 uA load
-xddm2   drive  ndl    vss    vss  sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ 1.55 uA load
+xdda    drive  rtop   tdd1   tdd1 sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ strong inversion, linear over the drop, 64 um2 for offset
+xddb    ndl    rbot   tdd1   tdd1 sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ strong inversion, linear over the drop, 64 um2 for offset
+xddc    ndl    refhi  tdd2   tdd2 sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ matches the copy pair
+xddd    drive  reflo  tdd2   tdd2 sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ matches the copy pair
+* The loads sit on 0.1 V of poly. Undegenerated, the mirror carries both pairs'
+* current at a higher transconductance than one pair, and its offset moved vgf
+* by 22 mV (one sigma, fast range) per device.
+xddm1   ndl    ndl    sdl1   vss  sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ 1.55 uA load
+xddm2   drive  ndl    sdl2   vss  sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ 1.55 uA load
+xrdl1   sdl1   vss    vss    sky130_fd_pr__res_high_po w=0.69 l=140                                                $ 65 kOhm, 0.1 V
+xrdl2   sdl2   vss    vss    sky130_fd_pr__res_high_po w=0.69 l=140
 
 * output stage
-* The output device runs at the current density of the load diode, so drive
-* sits at the level of ndl and the load mirror carries no systematic offset.
-xout    vgfo   drive  vss    vss  sky130_fd_pr__nfet_01v8 W=6 L=4 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16          $ 4.66 uA, three fingers of xddm1
+* The output device carries no poly. Its width is set so that its Vgs at
+* 4.66 uA equals the diode's Vgs plus the 0.1 V drop, which keeps drive within
+* 25 mV of ndl at tt, ss_cold and ff_hot, so the load mirror adds no
+* systematic offset, and the output pole stays where it was.
+xout    vgfo   drive  vss    vss  sky130_fd_pr__nfet_01v8 W=1.9 L=4 nf=1 ad=0.551 as=0.551 pd=4.38 ps=4.38      $ 4.66 uA at the level of ndl
 xcc     vgfo   drive  sky130_fd_pr__cap_mim_m3_1 W=7 L=7                                                          $ 0.1 pF Miller compensation
 
 * The slow range has about three times the loop gain of the fast one, so it
 * gets 0.2 pF more Miller capacitance. The switch resistance adds a helpful zero.
 xccs    vgfo   ccs    sky130_fd_pr__cap_mim_m3_1 W=10 L=10                                                        $ 0.2 pF, slow range
-xccsw   ccs    range  drive  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum switch
+xccsw   ccs    range  drive  vss  sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ low Vt, drive sits at 0.86 V at ss_cold
 
 * ------------------------------------------------------------------------------
 * Midpoint loop
 * ------------------------------------------------------------------------------
 
 * The copies carry the sink current. Every sink is made of the same 1 um finger
-* as the diode: four fingers in the slow range and sixteen in the fast one. A
+* as the diode: four fingers in the slow range and sixteen in the fast one, against
+* sixteen in the diode. A
 * native follower feeds rtop, and an amplifier drives its gate until the mean
 * of rtop and rbot equals vmid.
-xskd    nskd   nskd   vss    vss  sky130_fd_pr__nfet_01v8 W=4 L=4 nf=4 ad=0.725 as=0.725 pd=6.16 ps=6.16        $ 1.45 uA diode
+xskd1   nskd   nskd   vss    vss  sky130_fd_pr__nfet_01v8 W=4 L=4 nf=4 ad=0.725 as=0.725 pd=6.16 ps=6.16        $ 5.8 uA diode, four units of xsk1
+xskd2   nskd   nskd   vss    vss  sky130_fd_pr__nfet_01v8 W=4 L=4 nf=4 ad=0.725 as=0.725 pd=6.16 ps=6.16
+xskd3   nskd   nskd   vss    vss  sky130_fd_pr__nfet_01v8 W=4 L=4 nf=4 ad=0.725 as=0.725 pd=6.16 ps=6.16
+xskd4   nskd   nskd   vss    vss  sky130_fd_pr__nfet_01v8 W=4 L=4 nf=4 ad=0.725 as=0.725 pd=6.16 ps=6.16
 xsk1    rbot   nskd   vss    vss  sky130_fd_pr__nfet_01v8 W=4 L=4 nf=4 ad=0.725 as=0.725 pd=6.16 ps=6.16        $ both ranges
 xsk2    nsk2   nskd   vss    vss  sky130_fd_pr__nfet_01v8 W=12 L=4 nf=12 ad=1.885 as=1.885 pd=15.77 ps=15.77  $ fast range only
 xsk2on  rbot   rangeb nsk2   vss  sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ small drop at 4 uA
