@@ -6,7 +6,13 @@ build/extracted/merged/preamp.spice with the schematic's port order.
 
 Magic's own netlist keeps every finger of the input array as a device, which
 makes each channel transient about five times slower. ext2spice merges the
-parallel fingers back into one device with M, and keeps every capacitance."""
+parallel fingers back into one device with M, and keeps every capacitance.
+
+Magic takes the guard ring of each generated nfet cell as that cell's substrate,
+and ext2spice turns every capacitance to a substrate node into a capacitance to
+ground on the other node. For the Rf units in the isolated p-well that node is
+IN, so the feedback, input-drain and input-ground capacitances of the drawn
+input were lost. Their cells are read with the global substrate instead."""
 
 import os
 import subprocess
@@ -14,16 +20,23 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from preamp import MAGICRC, OUTPUT, ROOT, read_schematic  # noqa: E402
+from preamp import GROUND, MAGICRC, OUTPUT, ROOT, cell_key, cell_names, expand, read_schematic  # noqa: E402
 
 FOLDER = ROOT / "build" / "extracted" / "merged"
 NETLIST = FOLDER / "preamp.spice"
 
-SCRIPT = """gds read {gds}
+EXTRACT = """gds read {gds}
 load preamp
 select top cell
 extract path {folder}
 extract all
+quit -noprompt
+"""
+
+NETLIST_SCRIPT = """gds read {gds}
+load preamp
+select top cell
+extract path {folder}
 ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
@@ -35,6 +48,35 @@ quit -noprompt
 """
 
 
+def magic(name, script):
+    (FOLDER / f"{name}.tcl").write_text(script)
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), f"{name}.tcl"],
+                            cwd=FOLDER, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                            timeout=900, env=dict(os.environ))
+    return result.stdout + result.stderr
+
+
+def isolated_cells(devices):
+    """Cells of the nfets whose body is not the ground."""
+    devices = expand(devices)
+    names = cell_names(devices)
+    return sorted({names[cell_key(d)] for d in devices if "nfet" in d["model"] and d["nets"][3] != GROUND})
+
+
+def global_substrate(path):
+    """Declares the cell's guard ring an ordinary node, on the global substrate."""
+    if not path.is_file():
+        sys.exit(f"magic wrote no {path.name}")
+    lines = path.read_text().splitlines()
+    local = [index for index, line in enumerate(lines) if line.startswith("substrate ")]
+    if len(local) != 1:
+        sys.exit(f"{path.name} has no single substrate line")
+    fields = lines[local[0]].split()
+    lines[local[0]] = "node " + " ".join(fields[1:])
+    lines.insert(local[0] + 1, "substrate \"VSUBS\" 0 0 -1073741817 -1073741817 space" + " 0" * (len(fields) - 7))
+    path.write_text("\n".join(lines) + "\n")
+
+
 def main():
     if not OUTPUT.is_file():
         sys.exit(f"{OUTPUT.relative_to(ROOT)} is missing: run make layout first")
@@ -42,15 +84,15 @@ def main():
     raw = FOLDER / "preamp.raw.spice"
     for stale in list(FOLDER.glob("*.ext")) + [raw, NETLIST]:
         stale.unlink(missing_ok=True)
-    (FOLDER / "extract.tcl").write_text(SCRIPT.format(gds=OUTPUT, folder=FOLDER, raw=raw))
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "extract.tcl"],
-                            cwd=FOLDER, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                            timeout=900, env=dict(os.environ))
-    (FOLDER / "extract.log").write_text(result.stdout + result.stderr)
+    ports, devices = read_schematic()
+    log = magic("extract", EXTRACT.format(gds=OUTPUT, folder=FOLDER))
+    for name in isolated_cells(devices):
+        global_substrate(FOLDER / f"{name}.ext")
+    log += magic("netlist", NETLIST_SCRIPT.format(gds=OUTPUT, folder=FOLDER, raw=raw))
+    (FOLDER / "extract.log").write_text(log)
     if not raw.is_file():
         sys.exit(f"magic wrote no netlist; see {FOLDER.relative_to(ROOT)}/extract.log")
 
-    ports, _ = read_schematic()
     lines = raw.read_text().splitlines()
     header = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt preamp ")]
     if len(header) != 1:

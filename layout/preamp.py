@@ -69,15 +69,21 @@ CORE = ["xgfhold", "xgfsw", "xgfdm", "xgfdv", "xswn", "xswp", ISOLATED,
 GROUND = "vss"
 SUPPLY = "vdd"
 SHIELD = "shield"
-# Held and filtered gates run between two tracks of the rail that their
-# transistor's source sits on, away from the output and the fast-start lines.
-SHIELDED = {"gf": GROUND, "pbias": SUPPLY, "pcas": SUPPLY, "nsink": GROUND, "icas": GROUND, "ncas": GROUND}
+# Filtered gates run between two tracks of the rail that their transistor's
+# source sits on, away from the output and the fast-start lines. The input runs
+# between ground tracks, which keeps the wiring out of Cf. The held Rf gate runs
+# between two fb tracks, so its wiring joins the upper half of its divider, and
+# the divider ratio stays with the MIM units over the capacitor corners.
+FEEDBACK = "fb"
+SHIELDED = {"gf": FEEDBACK, "in": GROUND, "pbias": SUPPLY, "pcas": SUPPLY, "nsink": GROUND, "icas": GROUND,
+            "ncas": GROUND}
 
 # Rf gate divider, unit capacitors A (to fb) and B (to vss), mirror-symmetric
 DIVIDER_ROW = ("xcgf", "xcgs")
-DIVIDER_PATTERN = ["xcgf", "xcgs", "xcgf", "xcgs", "xcgs", "xcgf", "xcgs", "xcgf",
-                   "xcgf", "xcgs", "xcgf", "xcgs", "xcgs", "xcgf", "xcgs", "xcgf"]
+DIVIDER_PATTERN = ["xcgf", "xcgs", "xcgf", "xcgs", "xcgf", "xcgf", "xcgs", "xcgf", "xcgs",
+                   "xcgs", "xcgf", "xcgs", "xcgf", "xcgf", "xcgs", "xcgf", "xcgs", "xcgf"]
 DUMMIES = {INPUT_DEVICE: 2}     # end dummies on each side of the input array
+NEAR_INPUT = ("in", "gf")       # capacitors placed before the others
 WELL_NET = "vref"
 
 
@@ -137,6 +143,12 @@ def cell_key(device):
     return device["model"] + " " + generator_args(device)
 
 
+def cell_names(devices):
+    """Name of the cell drawn for each distinct device, by its key."""
+    keys = sorted({cell_key(d) for d in devices})
+    return {key: f"dev{index}_" + key.split()[0].replace("sky130_fd_pr__", "") for index, key in enumerate(keys)}
+
+
 def generate_cells(devices):
     """One GDS per distinct device, written by Magic; returns key -> gdstk cell."""
     BUILD.mkdir(parents=True, exist_ok=True)
@@ -155,14 +167,14 @@ def generate_cells(devices):
     (BUILD / "cells.tcl").write_text("\n".join(script) + "\n")
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "cells.tcl"],
                             cwd=BUILD, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600)
-    cells = {}
+    cells, names = {}, cell_names(devices)
     for index, key in enumerate(keys):
         path = BUILD / f"cell{index}.gds"
         if not path.exists():
             sys.exit(f"magic wrote no cell for {key}:\n{result.stdout[-2000:]}")
         library = gdstk.read_gds(str(path))
         top = library.top_level()[0]
-        top.name = f"dev{index}_" + key.split()[0].replace("sky130_fd_pr__", "")
+        top.name = names[key]
         cells[key] = (top, library)
     return cells
 
@@ -443,6 +455,33 @@ def cap_groups(capacitors, target):
     return sorted(groups, key=lambda group: target(group[0]))
 
 
+def cap_row(groups, widths, target):
+    """Left edge of each capacitor group. Cf and the divider are placed first,
+    centred on their signal pins, so the input and the held gate keep short
+    wires. The others then fill the row left to right around them."""
+    starts = [None] * len(groups)
+    taken = []
+
+    def free(x, width):
+        for low, high in sorted(taken):
+            if x < high + CAP_GAP and x + width + CAP_GAP > low:
+                return high + CAP_GAP
+        return None
+
+    for first in (True, False):
+        x = -math.inf
+        for index, group in enumerate(groups):
+            if any(net in NEAR_INPUT for net in group[0]["nets"][:2]) != first:
+                continue
+            x = max(x, target(group[0]) - widths[index] / 2, 0.0)
+            while (moved := free(x, widths[index])) is not None:
+                x = moved
+            starts[index] = x
+            taken.append((x, x + widths[index]))
+            x += widths[index] + CAP_GAP
+    return starts
+
+
 def expand(devices):
     """Devices with m > 1, and capacitors over the largest MIM unit, become
     separate copies, which LVS merges back."""
@@ -508,11 +547,12 @@ def draw(schematic=SCHEMATIC):
     for item in probe:
         item.pins = [(net, 0.0, 0.0, MET4) for net in item.device["nets"][:2]]
     cap_y = channel_y + len(track_order(placed + probe)) * TRACK_PITCH + 2.0
-    x = 0.0
-    for group in cap_groups(capacitors, target):
-        width = sum(cells[cell_key(d)][0].bounding_box()[1][0] - cells[cell_key(d)][0].bounding_box()[0][0]
-                    for d in group) + CAP_GAP * (len(group) - 1)
-        x = max(x + CAP_GAP, target(group[0]) - width / 2)
+    groups = cap_groups(capacitors, target)
+    widths = [sum(cells[cell_key(d)][0].bounding_box()[1][0] - cells[cell_key(d)][0].bounding_box()[0][0]
+                  for d in group) + CAP_GAP * (len(group) - 1) for group in groups]
+    starts = cap_row(groups, widths, target)
+    for group, start in zip(groups, starts):
+        x = start
         units = []
         for index, device in enumerate(group):
             cell = cells[cell_key(device)][0]

@@ -16,18 +16,38 @@ xmicas  icasd  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=4 ad=5
 
 * nmos mirror gate
 xmnb    nbias  nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58         $ 10 uA
-xmpref  pref   nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58         $ 10 uA
 xmpcas  pcasd  nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=20 L=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16         $ 20 uA
 
+* pref branch, ten units
+xmpref1  pref   nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58         $ 10 uA each
+xmpref2  pref   nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpref3  pref   nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpref4  pref   nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpref5  pref   nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpref6  pref   nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpref7  pref   nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpref8  pref   nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpref9  pref   nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpref10 pref   nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 * pmos source gate, same density as the source
-xmpb    pref   pref   vdd    vdd  sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ 1/260 of source
+xmpb1    pref   pref   vdd    vdd  sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ each 1/260 of source
+xmpb2    pref   pref   vdd    vdd  sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpb3    pref   pref   vdd    vdd  sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpb4    pref   pref   vdd    vdd  sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpb5    pref   pref   vdd    vdd  sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpb6    pref   pref   vdd    vdd  sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpb7    pref   pref   vdd    vdd  sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpb8    pref   pref   vdd    vdd  sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpb9    pref   pref   vdd    vdd  sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpb10   pref   pref   vdd    vdd  sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * source gate filter
-* The mirror gain of 260 carries the bias chain noise into the input branch,
-* so the source gate sits behind a 3 us filter. The filter cannot settle in
-* the fast-start window, so a tenfold copy of the pref branch drives pbias
-* while fs is high. It runs at the density of xmpb and leaves pbias at the
-* final level when it is released.
+* The mirror gain carries the bias chain noise into the input branch, so the
+* source gate sits behind a 3 us filter. The filter cannot settle in the
+* fast-start window, so it is bypassed while fs is high and the pref branch
+* slews pbias itself. The branch runs at 100 uA for that, and pbias is left at
+* the level of its own diodes, mismatch included, when the bypass opens.
 xrfilt1 pref   vdd    rf1    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 150 kOhm each
 xrfilt2 rf1    vdd    rf2    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrfilt3 rf2    vdd    rf3    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -35,13 +55,9 @@ xrfilt4 rf3    vdd    pbias  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1 ad=0.
 xcfilt  pbias  vdd    sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 
 * pbias fast start
-xgfn    nbias  fs     nfast  vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgfd    nbias  fsb    nbias  vss  sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=6.08 ps=6.08    $ dummy for both switches on nbias
-xgfoff  nfast  fsb    vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ weak, fsb rises before fs falls
-xmpfs   pfast  nfast  vss    vss  sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=10   $ 100 uA, copies of xmpref
-xmpbf   pfast  pfast  vdd    vdd  sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10        $ copies of xmpb
-xswpb   pfast  fs     pbias  vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswpb   pref   fs     pbias  vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xswpbd  pbias  fsb    pbias  vss  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58    $ half-size dummy
+xgfd    nbias  fsb    nbias  vss  sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ half-size dummy of xswnfilt
 
 * sink gate filter, same reason
 xrnfilt nbias  vdd    nsink  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 150 kOhm
@@ -79,22 +95,26 @@ xmsink  sink   nsink  vss    vss  sky130_fd_pr__nfet_01v8 W=100 L=1 nf=10 ad=14.
 xcout   out    vss    sky130_fd_pr__cap_mim_m3_1 W=16 L=16                                                 $ 0.5 pF, phase margin
 
 * cascode gate decoupling
-* The pcas decoupling is split evenly between VDD and VSS, so the folding node
-* takes about two thirds of the supply ripple at 1 MHz. On VDD alone the fold
-* follows the supply, couples through the gate-drain capacitance of xmic onto
-* icas, and the input drain moves by 6 % of the ripple, which reaches the input
-* through the gate-drain capacitance of xmin. On VSS alone the source current
-* follows the ripple. Split evenly, the two errors largely cancel at the output.
+* The pcas decoupling is split between VDD and VSS, so the folding node takes
+* about two thirds of the supply ripple at 1 MHz. On VDD alone the fold follows
+* the supply, couples through the gate-drain capacitance of xmic onto icas, and
+* the input drain moves by 6 % of the ripple, which reaches the input through
+* the gate-drain capacitance of xmin. On VSS alone the source current follows
+* the ripple. Split about evenly, the two errors largely cancel at the output.
+* The split is set for the drawn core, where 24 x 24 to VDD and 21.1 x 21.1 to
+* VSS gives 33 and 25 dB at 1 MHz at tt against 27 and 17 dB for an even split.
 xdecicas  icas  vss    sky130_fd_pr__cap_mim_m3_1 W=45 L=45
-xdecpcas1 pcas  vdd    sky130_fd_pr__cap_mim_m3_1 W=22.6 L=22.6  $ half of the former 32 x 32
-xdecpcas2 pcas  vss    sky130_fd_pr__cap_mim_m3_1 W=22.6 L=22.6  $ half of the former 32 x 32
+xdecpcas1 pcas  vdd    sky130_fd_pr__cap_mim_m3_1 W=24 L=24
+xdecpcas2 pcas  vss    sky130_fd_pr__cap_mim_m3_1 W=21.1 L=21.1
 xdecncas  ncas  vss    sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 
 * ------------------------------------------------------------------------------
 * Feedback
 * ------------------------------------------------------------------------------
 
-xcf     in     fb     sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92  $ Cf 100 fF, halves the Rf noise
+* The drawn wiring adds about 12 fF from in to fb, gf and rfmid, so the MIM
+* is 88 fF and Cf is 100 fF in the drawn core.
+xcf     in     fb     sky130_fd_pr__cap_mim_m3_1 W=6.48 L=6.48  $ Cf, halves the Rf noise
 
 * Rf is two units in series, so Rf*Cf keeps the time constant the replica sets.
 * Both units share an isolated p-well tied to IN, which removes their body
@@ -104,26 +124,29 @@ xrf1    fb     gf     rfmid  in   sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 a
 xrf2    rfmid  gf     in     in   sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ Rf unit
 
 * Rf gate divider
-* With the bodies of Rf and Ri on their own wells, the gate follows half of
-* the output swing, which cancels the even-order error of both. The units sit
-* in one mirror-symmetric row. Parasitics on the drawn gf node shift the ratio,
-* so the drawn core needs its own count (see signoff/pending).
-xcgf1   gf     fb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2   $ 9.5 fF unit
-xcgf2   gf     fb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-xcgf3   gf     fb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-xcgf4   gf     fb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-xcgf5   gf     fb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-xcgf6   gf     fb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-xcgf7   gf     fb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-xcgf8   gf     fb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-xcgs1   gf     vss    sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-xcgs2   gf     vss    sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-xcgs3   gf     vss    sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-xcgs4   gf     vss    sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-xcgs5   gf     vss    sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-xcgs6   gf     vss    sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-xcgs7   gf     vss    sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-xcgs8   gf     vss    sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+* With the bodies of Rf and Ri on their own wells, the gate follows about half
+* of the output swing, which cancels the even-order error of both. The count,
+* ten units to fb and eight to VSS, is set for the drawn gf node, whose wiring
+* runs between fb shields and adds about 28 fF to fb and 43 fF to AC ground.
+* The units sit in one mirror-symmetric row.
+xcgf1   gf     fb     sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3   $ 12 fF unit
+xcgf2   gf     fb     sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3
+xcgf3   gf     fb     sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3
+xcgf4   gf     fb     sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3
+xcgf5   gf     fb     sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3
+xcgf6   gf     fb     sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3
+xcgf7   gf     fb     sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3
+xcgf8   gf     fb     sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3
+xcgf9   gf     fb     sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3
+xcgf10  gf     fb     sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3
+xcgs1   gf     vss    sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3
+xcgs2   gf     vss    sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3
+xcgs3   gf     vss    sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3
+xcgs4   gf     vss    sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3
+xcgs5   gf     vss    sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3
+xcgs6   gf     vss    sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3
+xcgs7   gf     vss    sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3
+xcgs8   gf     vss    sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3
 
 * Rf gate precharge and hold
 * The n-wells sit at vgf so that no junction on gf is biased, and the gate holds
@@ -144,7 +167,6 @@ xswp    fb     fsb    in     vdd  sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.2
 xoffibias ibias en     vdd    vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoffpref pref   en     vdd    vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoffpbias pbias en     vdd    vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ long, leaks into the 600 kOhm filter
-xoffpfast pfast en     vdd    vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoffpcas pcas   en     vdd    vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoffnbias nbias  enb    vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoffnsink nsink  enb    vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

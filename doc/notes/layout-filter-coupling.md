@@ -17,7 +17,17 @@ capacitors, which then decayed with the filter's own time constant.
 
 The held gate `gf` and the filtered gates `pbias`, `pcas`, `nsink`, `icas` and `ncas` run
 between two tracks of the rail that their transistor's source sits on. bias_wakeup at ss_cold
-is 1.13 us with the extracted core. At ff_hot it is still 2.015 us, because `pbias` takes a
-1.5 mV step when fs falls, and the extracted netlist shows 20 fF from `pbias` to the folding
-node. This is open in signoff/pending, and the channel rows stay on the schematic until it is
-closed.
+is 1.13 us with the extracted core. At ff_hot it was still 2.015 us, because `pbias` took a
+1.5 mV step when fs fell (`signoff sim records/extracted.toml bias_wakeup --corner ff_hot
+--samples 0`).
+
+## 4. Step at ff_hot
+
+The 20 fF from `pbias` to the folding node do not cause the step. The folding node moves by
+only 5 mV when fs falls. The step came from 23.5 fF between the fast-start node `pfast` and the
+`fsb` track, which ran next to it in the channel. The fsb edge lifted `pfast` while the switch
+to `pbias` was still closing and pushed about 10 fC into `pbias`. With that capacitance removed
+from the extracted netlist by hand, the step fell to 0.1 mV. A pair of VDD tracks around `pfast`
+brought the coupling down to 1.9 fF and the figure to 1.14 us at ff_hot. The fast-start copy and
+`pfast` were later removed for the mismatch row (preamp-fast-start-mismatch.md), and the figure
+of the final core is given there.

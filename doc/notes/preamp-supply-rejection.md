@@ -68,3 +68,25 @@ every split from 0.3 to 0.7 of the capacitance on VDD, because the input drain s
 the folding node (34 mV/V at a split of 0.4). A fix that holds at every
 corner must keep the input drain still: a much stiffer icas node, or a folding source whose
 current does not depend on its Vds.
+
+## 4. Drawn core
+
+With the extracted core (`signoff sim records/extracted.toml supply --corner tt --samples 0`,
+input capacitances of layout-extraction-input.md included) the even split gave 26.5 and 16.7 dB
+and steps of 16.4 and 13.1 mV at tt, fast range first, where the schematic met both rows. The
+drawn wiring does not add the ripple directly. Moving every drawn capacitance to VDD of the
+nodes `in`, `fb`, `gf`, `rfmid` and `drain` to VSS in the netlist gave 23.5 and 13.1 dB, and
+doing so for the bias gates gave 21.1 and 10.7 dB. The wiring instead moves the balance of the
+two errors of section 2, and the split was set again on the AC part of the bench, run by hand
+on the extracted core. The table below gives the rejection for three splits of the same total
+area (fast range first).
+
+| pcas to VDD / VSS (um) | tt (dB)     | ss_cold (dB) | ff_hot (dB) |
+|------------------------|-------------|--------------|-------------|
+| 22.6 / 22.6            | 26.5 / 16.7 | 17.8 / 6.7   | 28.3 / 20.1 |
+| 24 / 21.1              | 33.0 / 24.9 | 17.8 / 6.7   | 31.9 / 26.5 |
+| 25 / 19.9              | 40.4 / 37.9 | 17.6 / 6.5   | 30.3 / 20.8 |
+
+The split is now 24 by 24 um to VDD and 21.1 by 21.1 um to VSS. The step at ff_hot grew with
+it, from 12.1 and 8.3 mV to 18.5 and 13.2 mV, so at ff_hot the step row is missed as on the
+schematic. ss_cold does not respond to the split, as in section 3.

@@ -10,7 +10,8 @@ branch (xmpfs, xmpbf) now drives pbias while fs is high, and the filter was
 lengthened to four resistor units (about 3 us) for noise. The copy uses `m=10`
 instances of the xmpb and xmpref geometry. A fingered copy (W=10, nf=10) aimed
 1.7 mV low at ff_hot and 2.2 mV high at ss_cold, which the long filter then
-took several microseconds to remove.
+took several microseconds to remove. The copy was later replaced by a pref
+branch of ten units that slews pbias itself (preamp-fast-start-mismatch.md).
 
 ## 2. Leakage into the long filter
 
