@@ -138,9 +138,9 @@ xddncp  vss    vref   sky130_fd_pr__model__parasitic__diode_ps2dn area=100 perim
 * drop keeps the copies' large-signal R nearer the small-signal R of Rf (2 %
 * apart in the fast range and 8 % in the slow one at 75 mV), while a larger
 * one makes the amplifier offsets a smaller share of R. The two drop units are
-* 0.6 % shorter than the rest. This takes back the 0.5 % that the larger drop
-* amplifier adds to R at ss_cold, where the slow range peaks 1.2 ns under its
-* limit.
+* 0.6 % shorter than the rest. This takes back the 0.5 % by which the reworked
+* drop amplifier and sink diode raise R at ss_cold, where the slow range peaks
+* 1.2 ns under its limit.
 xrd1   vref   rd1    vss    sky130_fd_pr__res_high_po w=0.69 l=40                                              $ 18.5 kOhm unit
 xrd2   rd1    rd2    vss    sky130_fd_pr__res_high_po w=0.69 l=40
 xrd3   rd2    rd3    vss    sky130_fd_pr__res_high_po w=0.69 l=40
@@ -193,10 +193,9 @@ xrdl1   sdl1   vss    vss    sky130_fd_pr__res_high_po w=0.69 l=140             
 xrdl2   sdl2   vss    vss    sky130_fd_pr__res_high_po w=0.69 l=140
 
 * output stage
-* The output device carries no poly. Its width is set so that its Vgs at
-* 4.66 uA equals the diode's Vgs plus the 0.1 V drop, which keeps drive within
-* 25 mV of ndl at tt, ss_cold and ff_hot, so the load mirror adds no
-* systematic offset, and the output pole stays where it was.
+* The output device carries no poly, which keeps the output pole where it was.
+* Its width makes its Vgs at 4.66 uA equal to the diode's Vgs plus the 0.1 V
+* drop, and drive stays within 25 mV of ndl at tt, ss_cold and ff_hot.
 xout    vgfo   drive  vss    vss  sky130_fd_pr__nfet_01v8 W=1.9 L=4 nf=1 ad=0.551 as=0.551 pd=4.38 ps=4.38      $ 4.66 uA at the level of ndl
 xcc     vgfo   drive  sky130_fd_pr__cap_mim_m3_1 W=7 L=7                                                          $ 0.1 pF Miller compensation
 
@@ -210,10 +209,9 @@ xccsw   ccs    range  drive  vss  sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad
 * ------------------------------------------------------------------------------
 
 * The copies carry the sink current. Every sink is made of the same 1 um finger
-* as the diode: four fingers in the slow range and sixteen in the fast one, against
-* sixteen in the diode. A
-* native follower feeds rtop, and an amplifier drives its gate until the mean
-* of rtop and rbot equals vmid.
+* as the diode: four fingers in the slow range and sixteen in the fast one,
+* against sixteen in the diode. A native follower feeds rtop, and an amplifier
+* drives its gate until the mean of rtop and rbot equals vmid.
 xskd1   nskd   nskd   vss    vss  sky130_fd_pr__nfet_01v8 W=4 L=4 nf=4 ad=0.725 as=0.725 pd=6.16 ps=6.16        $ 5.8 uA diode, four units of xsk1
 xskd2   nskd   nskd   vss    vss  sky130_fd_pr__nfet_01v8 W=4 L=4 nf=4 ad=0.725 as=0.725 pd=6.16 ps=6.16
 xskd3   nskd   nskd   vss    vss  sky130_fd_pr__nfet_01v8 W=4 L=4 nf=4 ad=0.725 as=0.725 pd=6.16 ps=6.16

@@ -1,27 +1,120 @@
-# Replica servo: systematic offsets of the two loops
+# Replica servo: offsets of the two loops
 
-## 1. Failing case
+## 1. Systematic offsets of the first cut
 
 In the first cut of the servo the drop across the copies came out 3.7 mV above the 75.2 mV
 reference, and the mean of `rtop` and `rbot` sat 11.6 mV above `vmid` in the fast range and
-14 mV above it in the slow range. With an overdrive near 0.1 V in the slow range, 12 mV of
-midpoint error moves R by about 12 %. The figures come from an operating point of the channel
+14 mV above it in the slow range. The drop amplifier drove a PMOS follower, so its output node
+sat 0.17 V above the diode of its NMOS load mirror, and the midpoint loop fed its `vmid` devices
+into a diode that set the sink at `rbot`. The figures came from an operating point of the channel
 with the `pulse_fast` fixture at tt, run by hand with ngspice.
 
-## 2. Cause
+The drop amplifier became a two-stage amplifier whose output device runs at the level of the
+load diode, and a native follower now feeds `rtop` from a second amplifier that compares both
+ends of the copies with `vmid`. At the same operating point the drop is 0.1 mV off and the
+midpoint 1.5 mV low in the fast range and 0.7 mV low in the slow range. The rest comes from the
+0.1 V between the output and the diode of the midpoint amplifier's load.
 
-The drop amplifier drove a PMOS follower, so its output node sat 0.17 V above the diode of its
-NMOS load mirror, and the mirror's channel-length modulation unbalanced the pairs. The
-midpoint loop fed the currents of its `vmid` devices into a diode that set the sink at `rbot`,
-so its gain was only that of a transconductor into a diode. The copy current from a PMOS mirror
-and the sink from an NMOS mirror differed by about 6 %, and the loop could correct that only by
-a midpoint error of several tens of millivolts times the mismatch.
+## 2. Mismatch: failing case
 
-## 3. Fix
+`signoff sim signoff/channel.toml pulse_fast pulse_slow --corner tt --samples 10` on a532be7,
+the circuit of the last sign-off run (dba42a7), gave 22.64 to 30.24 ns for
+`peaking_fast_mismatch` over the ten fixed-seed samples (limit 20 to 30 ns), where the
+open-loop first cut had stayed within 24.24 to 26.44 ns. The project rows read 0.089 for
+`peaking_fast_sigma` and 0.137 for `peaking_slow_sigma` at tt, and the sign-off run gave 0.098
+and 0.146 at ss_cold, against 0.013.
 
-The drop amplifier is now a two-stage amplifier. Its output device runs at the current density
-of the load diode, so the first-stage output sits at the diode level. The copies carry the sink
-current alone, and a native follower feeds `rtop` from the output of a second amplifier, which
-compares both ends of the copies with `vmid`. At the same operating point the drop is 0.1 mV
-off and the midpoint 1.5 mV low in the fast range and 0.7 mV low in the slow range. The rest
-comes from the 0.1 V between the output and the diode of the midpoint amplifier's load.
+## 3. Shares of the mismatch terms
+
+Each threshold of the replica, and of the reference mirror in the bias generator, was shifted
+by plus and minus 1 mV in turn (`delvto` altered in an operating point of the `loop_replica`
+deck with the fast-start lines held high, run by hand with ngspice on the schematic of
+a532be7). Each shift times the device's sigma gives its share of vgf. The kit's models that the
+sign-off header loads set sigma Vth to 10.89 mV um for pfet_01v8_lvt, 5.456 for nfet_01v8_lvt,
+5.856 for pfet_01v8 and 3.356 for nfet_01v8, over the root of W L. A device written with m=N
+draws the mismatch of one finger, because the instance multiplier does not reach the `mult` in
+that formula (thirty copies of W = 4 um, L = 2 um with m = 58 spread by 3.88 mV, as one finger).
+
+A shift of vgf moves the peaking time as given below. The figures come from the `pulse_fast`
+and `pulse_slow` decks run by hand with all eight copies shifted by plus and minus 5 mV.
+
+| Corner  | Fast range (% per mV of vgf) | Slow range (% per mV of vgf) |
+|---------|------------------------------|------------------------------|
+| tt      | 0.179                        | 0.852                        |
+| ss_cold | 0.240                        | 1.015                        |
+
+The shares at tt are listed below for the servo of a532be7 and for the present one, in mV of
+vgf (one sigma) and in % of the peaking time.
+
+| Term                                   | Fast, before    | Fast, now      | Slow, before   | Slow, now      |
+|----------------------------------------|-----------------|----------------|----------------|----------------|
+| Drop amplifier loads (xddm1, xddm2)    | 31.7 mV, 5.7 %  | 12.5 mV, 2.2 % | 9.3 mV, 7.9 %  | 3.7 mV, 3.2 %  |
+| Drop amplifier inputs (xdda to xddd)   | 29.2 mV, 5.2 %  | 14.6 mV, 2.6 % | 8.6 mV, 7.3 %  | 4.3 mV, 3.7 %  |
+| Copy current reference (xpin, xpsk)    | 21.2 mV, 3.8 %  | 4.4 mV, 0.8 %  | 6.0 mV, 5.1 %  | 1.3 mV, 1.1 %  |
+| Drop amplifier tails                   | 6.7 mV, 1.2 %   | 6.8 mV, 1.2 %  | 2.0 mV, 1.7 %  | 2.0 mV, 1.7 %  |
+| Sink mirror (xskd, xsk1, xsk2)         | 5.3 mV, 1.0 %   | 3.4 mV, 0.6 %  | 1.9 mV, 1.6 %  | 1.5 mV, 1.3 %  |
+| Midpoint amplifier                     | 3.2 mV, 0.6 %   | 3.2 mV, 0.6 %  | 3.2 mV, 2.7 %  | 3.2 mV, 2.7 %  |
+| Copies                                 | 1.6 mV, 0.3 %   | 1.6 mV, 0.3 %  | 1.5 mV, 1.3 %  | 1.5 mV, 1.3 %  |
+| Replica in all                         | 48.9 mV, 8.8 %  | 21.4 mV, 3.8 % | 14.7 mV, 12.5 % | 7.3 mV, 6.2 % |
+
+The load shares of the present servo leave out the mismatch of their poly (about 1.4 mV of
+vgf per device). The ratio of the VREF divider adds about 0.3 % of R (estimate from the kit's
+high_po term, not simulated), and the mismatch of the vgdc branch was not looked at.
+
+## 4. Floor outside the replica
+
+The replica holds R at a VREF / (k ib_rep), so the mismatch of the ib_rep mirror in the bias
+generator enters R one for one. Its reference and output (`xrefn` W = 5 um, L = 1 um, m = 4,
+and `xrepn` m = 2) each draw the mismatch of one 5 um2 finger, 2.44 mV. The Rf and Ri units
+themselves (W = 0.5 um, L = 3.5 um, 4.12 mV each) set the floor of the preamplifier and the
+shaper. Their shares are listed below, from the same two methods as section 3.
+
+| Term                          | tt fast | tt slow | ss_cold fast | ss_cold slow |
+|-------------------------------|---------|---------|--------------|--------------|
+| ib_rep mirror in the bias generator | 3.6 %   | 5.9 %   | 4.2 %        | 6.2 %        |
+| Rf and Ri units               | 0.4 %   | 1.6 %   | 0.5 %        | 1.8 %        |
+
+With these, one sigma of the peaking time works out at 9.5 % fast and 13.9 % slow at tt before
+the change, and 5.3 % and 8.7 % now. The 1.3 % of the specification's budget is out of reach
+from this file. Even with an ideal replica the slow range stays above 6 % until the bias
+generator's mirror is rebuilt, and above 1.6 % with the present Rf and Ri units.
+
+## 5. Attempts
+
+The attempts on `peaking_fast_mismatch` and the two sigma rows are listed below. Each figure
+comes from `signoff sim signoff/channel.toml pulse_fast pulse_slow --corner C --samples 10 -j 3`
+on the working tree of the time. Between attempt 2 and its final form the channel moved to the
+drawn and extracted preamplifier core, and the fixed-seed samples changed with it.
+
+| Attempt | Change | Fast range at tt (ns) | Sigma fast / slow at tt | Sigma fast / slow at ss_cold |
+|---------|--------|-----------------------|-------------------------|------------------------------|
+| 0 | servo of a532be7 | 22.64 to 30.24 | 0.089 / 0.137 | 0.098 / 0.146 |
+| 1 | xpin as 58 separate units, four xpsk units into four xskd units, drop amplifier inputs W = L = 8 um | 20.24 to 25.84 | 0.069 / 0.095 | not run |
+| 2 | attempt 1, with the load mirror on 0.1 V of poly, a plain narrow output device at the level of `ndl` and a low-Vt slow-range Miller switch | 21.84 to 26.44 | 0.053 / 0.062 | 0.057 / 0.066 |
+| 2, final | attempt 2 with the two drop units 0.6 % short, extracted preamplifier core | 22.64 to 28.24 | 0.067 / 0.082 | 0.070 / 0.087 |
+
+Attempt 1 left the load mirror as it was, and one sample reached 20.24 ns. Sizes that helped
+the offsets further were tried by hand on the bias_wakeup deck and dropped, because they slowed
+the servo at wake-up. With drop amplifier inputs of W = L = 12 um, vgf was still 16 mV off 1 us
+after EN at tt, with loads of W = 4 um, L = 8 um in addition the deck read 1.59 us, and longer
+tails and larger midpoint inputs added a settling tail of several microseconds. A servo with a
+single input pair in each loop, against a drop set by a current from VREF through a reference
+resistor, was also drawn up by hand. Its estimated offset was a third of the present one, but
+the `loop_replica` deck run by hand gave negative margins and its operating point did not
+converge at every corner, so it was not pursued within the fast-start window.
+
+The ten tt samples of the final run were also simulated with the servo of a532be7 substituted
+in their decks (same draws for the bias generator and the preamplifier). The table below
+compares the two.
+
+| Servo | Fast range (ns) | Sigma fast | Slow range (ns) | Sigma slow |
+|-------|-----------------|------------|-----------------|------------|
+| a532be7 | 23.24 to 30.64 | 0.083 | 66.84 to 107.04 | 0.142 |
+| present | 22.64 to 28.24 | 0.067 | 66.04 to 87.44  | 0.082 |
+
+## 6. Result
+
+`peaking_fast_mismatch` is met at tt with 2.6 ns below and 1.8 ns above the sample range, and at
+ff_hot (21.44 to 26.04 ns). At ss_cold one sample reaches 31.84 ns, because the extracted core
+peaks at 28.24 ns there without mismatch and the bias generator's mirror alone moves the
+peaking time by 4.2 % (one sigma). The sigma rows stay open with the final figures above.
