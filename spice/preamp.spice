@@ -101,8 +101,8 @@ xcout   out    vss    sky130_fd_pr__cap_mim_m3_1 W=16 L=16                      
 * the input drain moves by 6 % of the ripple, which reaches the input through
 * the gate-drain capacitance of xmin. On VSS alone the source current follows
 * the ripple. Split about evenly, the two errors largely cancel at the output.
-* The split is set for the drawn core, where 24 x 24 to VDD and 21.1 x 21.1 to
-* VSS gives 33 and 25 dB at 1 MHz at tt against 27 and 17 dB for an even split.
+* The split is set for the drawn core, where an even split left 27 and 17 dB at
+* 1 MHz at tt (doc/notes/preamp-supply-rejection.md).
 xdecicas  icas  vss    sky130_fd_pr__cap_mim_m3_1 W=45 L=45
 xdecpcas1 pcas  vdd    sky130_fd_pr__cap_mim_m3_1 W=24 L=24
 xdecpcas2 pcas  vss    sky130_fd_pr__cap_mim_m3_1 W=21.1 L=21.1
@@ -127,7 +127,7 @@ xrf2    rfmid  gf     in     in   sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 a
 * With the bodies of Rf and Ri on their own wells, the gate follows about half
 * of the output swing, which cancels the even-order error of both. The count,
 * ten units to fb and eight to VSS, is set for the drawn gf node, whose wiring
-* runs between fb shields and adds about 28 fF to fb and 43 fF to AC ground.
+* runs between fb shields and adds about 18 fF to fb and 42 fF to AC ground.
 * The units sit in one mirror-symmetric row.
 xcgf1   gf     fb     sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3   $ 12 fF unit
 xcgf2   gf     fb     sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3

@@ -29,5 +29,5 @@ only 5 mV when fs falls. The step came from 23.5 fF between the fast-start node 
 to `pbias` was still closing and pushed about 10 fC into `pbias`. With that capacitance removed
 from the extracted netlist by hand, the step fell to 0.1 mV. A pair of VDD tracks around `pfast`
 brought the coupling down to 1.9 fF and the figure to 1.14 us at ff_hot. The fast-start copy and
-`pfast` were later removed for the mismatch row (preamp-fast-start-mismatch.md), and the figure
-of the final core is given there.
+`pfast` were later removed for the mismatch row (preamp-fast-start-mismatch.md). With the final
+core the figure is 1.02 and 1.01 us at ff_hot, where `vgf` settles last.

@@ -37,11 +37,13 @@ attempts are listed below, each with the figures of the command above after the 
 |---------|---------|--------------------------------------|----------------|
 | 1 | 9 / 8 units of 2 um, `gf` 100 um between fb tracks | 3.45 / 2.94 / 4.59 | 1.41 / 1.51 / 1.51 |
 | 2 | 10 / 8 units of 2 um, same layout | 1.35 / 3.17 / 1.75 | 0.67 / 0.60 / 0.92 |
-| 3 | 10 / 8 units of 2.3 um, divider centred over the `gf` pins | 1.10 / see below | 0.81 / see below |
+| 3 | 10 / 8 units of 2.3 um, divider centred over the `gf` pins | 1.12 / 2.75 / 2.64 | 0.84 / 0.74 / 1.09 |
 
 Attempts 1 and 2 ran with the shaper of f9fd8e3. With the shaper before it, hand runs gave
 0.95 %, 2.87 % and 2.29 % for attempt 1, and attempt 2 gave 6.76 % at ss_cold, so the count
-depends on the Ri hold of the shaper.
+depends on the Ri hold of the shaper. The figures of attempt 3 come from
+`signoff sim signoff/channel.toml linearity_fast linearity_slow --corner C --samples 0` on
+bc9e327, where the channel runs the extracted core.
 
 In attempt 3 Cf and the divider are placed before the decoupling capacitors, right above the
 pins of `in` and `gf`, so the `gf` track is short and adds about 18 fF to `fb` and 40 fF to AC

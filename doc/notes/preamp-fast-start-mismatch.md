@@ -35,3 +35,13 @@ source. While fs is high xswpb ties `pbias` to `pref`, so the branch slews the f
 capacitor itself and leaves `pbias` exactly at the level of its own diodes when fs falls. The
 fast-start copy, its switches and the node `pfast` are gone. The branch draws 90 uA more than
 before (0.16 mW at tt), and its noise reaches the source gate through the same 3 us filter.
+
+The table below gives `signoff sim signoff/channel.toml bias_wakeup --corner C --samples N` on
+bc9e327, fast and slow range.
+
+| Corner  | Samples | Figure (us)  | Last node           |
+|---------|---------|--------------|---------------------|
+| tt      | 0       | 1.07 / 1.15  | vgf                 |
+| ss_cold | 0       | 1.73 / 1.26  | vgf                 |
+| ff_hot  | 0       | 1.02 / 1.01  | vgf                 |
+| tt      | 10      | 1.01 to 1.26 | vgf in every sample |

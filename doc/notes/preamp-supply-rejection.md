@@ -87,6 +87,16 @@ area (fast range first).
 | 24 / 21.1              | 33.0 / 24.9 | 17.8 / 6.7   | 31.9 / 26.5 |
 | 25 / 19.9              | 40.4 / 37.9 | 17.6 / 6.5   | 30.3 / 20.8 |
 
-The split is now 24 by 24 um to VDD and 21.1 by 21.1 um to VSS. The step at ff_hot grew with
-it, from 12.1 and 8.3 mV to 18.5 and 13.2 mV, so at ff_hot the step row is missed as on the
-schematic. ss_cold does not respond to the split, as in section 3.
+The split is now 24 by 24 um to VDD and 21.1 by 21.1 um to VSS. ss_cold does not respond to
+the split, as in section 3, and the step at ff_hot grew with it. The table below gives
+`signoff sim signoff/channel.toml supply --corner C --samples 0` on bc9e327, with the final
+layout of the core.
+
+| Corner  | Rejection, fast (dB) | Rejection, slow (dB) | Step, fast (mV) | Step, slow (mV) |
+|---------|----------------------|----------------------|-----------------|-----------------|
+| tt      | 36.2                 | 32.4                 | 10.5            | 10.1            |
+| ss_cold | 17.4                 | 6.3                  | 14.5            | 31.5            |
+| ff_hot  | 30.9                 | 23.2                 | 20.2            | 15.0            |
+
+The rejection row is now met at ff_hot and still missed at ss_cold. The step row is missed at
+ss_cold and ff_hot as on the schematic.
