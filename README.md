@@ -29,27 +29,26 @@ IN --+---+-[>OTA1]+-------MOS------||----------+-[>OTA2]--+--[SF]-- OUT
 
 The noise figures come from ngspice .noise on the continuous-time circuit. The Rf and Ri gates
 hold a copy of vgf sampled during the fast-start window and then follow their own terminals
-(Rf through a MIM divider at half the output swing), which cancels most of the even-order error
-of the MOS resistors. Cf is 100 fF with Rf made of two units in series, Ci is 1.0 pF and Cs is
-196 fF.
+(Rf through a MIM divider of ten units to the output and eight to VSS, counted for the drawn
+gate node), which cancels most of the even-order error of the MOS resistors. Cf is 100 fF
+including its drawn wiring (an 88 fF MIM), with Rf made of two units in series, Ci is 1.0 pF and
+Cs is 196 fF.
 
-The preamplifier is drawn (`layout/preamp.py`, 788 by 84 um, `doc/preamp_layout.png`). Its
-configuration `signoff/preamp.toml` checks DRC, LVS and the extracted loop. The channel rows
-still simulate its schematic, because two rows fail with the extracted core (see
-`signoff/pending`).
+The preamplifier is drawn (`layout/preamp.py`, 761 by 84 um, `doc/preamp_layout.png`). Its
+configuration `signoff/preamp.toml` checks DRC, LVS and the extracted loop, and every channel
+row simulates its merged extracted netlist (`layout/extract.py`).
 
 ## 1 Results
 
-The channel meets every binding row of the specification at tt, ss_cold and ff_hot on the
-schematic except the peaking time under mismatch: the servo replica lets one of ten samples
-reach 30.24 ns against 30 ns, where the first-cut replica stayed within 24.2 to 26.4 ns. The ENC
-is 668 e at tt and 755 e at ff_hot, the gain 24.2 mV/MIP at tt, and the output baseline offset
-before trim 9.8 mV (one sigma over 20 mismatch samples at tt). The temperature ends of the
-peaking time, the RANGE restart, the power-on with EN high and the wake-up with leakage are met,
-except the slow range with leakage at ss_cold. The supply rejection, the overload recovery for
-negative charge, the vgf headroom at ss and the peaking spread under mismatch are not met. Every
-open item stands in `signoff/pending` with its figure. The table below is written by
-`make results`.
+In the clean-clone CI run of commit bc9e327 on 2026-12-20, with the extracted preamplifier, the
+channel met every row of the specification that has a bench at tt, ss_cold and ff_hot, the peaking time under
+mismatch included (22.64 to 28.24 ns over ten samples at tt). The ENC was 656 e at tt and
+741 e at ff_hot. The RANGE restart, the power-on with EN high, the wake-up with leakage and the
+overload recovery are met at the three corners. The supply rejection and supply step at
+ss_cold, the vgf headroom at ss and 85 C and the peaking spread under mismatch (6.7 % fast and
+8.2 % slow at tt) are not met. Every open item stands in `signoff/pending` with its figure. The
+table below is older: it was written by `make results` from the run of dba42a7 on the schematic,
+and the crossed corners in it were run on the circuits of that commit.
 
 <!-- results: written by doc/results.py -->
 Figures of `signoff run` on signoff/channel.toml and signoff/preamp.toml on 2026-12-20 in a clean-clone CI run of commit dba42a7. The channel
