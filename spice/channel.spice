@@ -19,7 +19,6 @@
 xbias iref en range ib_pre ib_sh ib_buf ib_rep vref fs fsb fsr fsrb en_o enb_o vdd vss biasgen
 xrep  ib_rep range vref pre_out vgf rep_out vgdc fs fsb en_o enb_o vdd vss replica
 xpre  in pre_out pre_fb ib_pre vgf vref fs fsb en_o enb_o vdd vss preamp
-cwrf   in  vref 15f                                                             $ preamp Rf p-well to deep n-well junction, 24 um2 and 20 um
 xddnrf vss vref sky130_fd_pr__model__parasitic__diode_ps2dn area=49 perim=28   $ preamp deep n-well to substrate
 xsh   pre_out sh_out sh_fb vref ib_sh vgf vgdc fs fsb fsr fsrb en_o enb_o vdd vss shaper
 xbuf  sh_out out ib_buf en_o enb_o vdd vss buffer

@@ -34,8 +34,10 @@ capacitances on `in` that the netlist now keeps (layout of section 4).
 | vdd        | 4                | pfet reset switch |
 | rfmid, gf  | 3 each           | Rf units |
 
-The 15 fF to `vref` is the same junction that `cwrf` in `channel.spice` stands for, so the
-extracted channel counts it twice (0.15 % of the input node).
+The 15 fF to `vref` is the junction of the isolated p-well. The channel netlist carried it as a
+15 fF capacitor (`cwrf`) for the schematic core, which the extracted channel counted twice
+(0.15 % of the input node), so the capacitor was removed from `channel.spice` and the
+`loop_replica` deck once every channel bench simulated the extracted core.
 
 ## 4. Consequences for the layout
 
