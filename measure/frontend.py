@@ -12,6 +12,7 @@ QUIET_BEFORE = 100e-9
 STEP_FRACTION = 0.1
 RECOVERY_BAND = 1e-3
 PEAK_WINDOW = 5e-9
+PEAK_SHARE = 0.2
 PROBE_FRACTION = 1e-3
 
 
@@ -54,12 +55,15 @@ def step_disturbance(time, output, supply):
 # ------------------------------------------------------------------------------
 
 def refined_peak(time, output, found):
-    """Peak time and height from a cubic through the samples near the extremum."""
-    near = np.abs(time - found.peak_time) <= PEAK_WINDOW
+    """Peak time and height from a cubic through the samples near the extremum.
+
+    The window is a fifth of the pulse's own peaking time, and never under 5 ns, so
+    a slow-range pulse recorded with a coarser step still has samples to fit."""
+    scale = max(PEAK_WINDOW, PEAK_SHARE * (found.peak_time - found.centroid))
+    near = np.abs(time - found.peak_time) <= scale
     if np.count_nonzero(near) < 7:
         raise WaveformError("too few samples around the peak")
     offset = time[near] - found.peak_time
-    scale = PEAK_WINDOW
     shape = np.polyfit(offset / scale, output[near] - found.baseline, 3)
     roots = np.roots(np.polyder(shape))
     roots = roots[np.isreal(roots)].real

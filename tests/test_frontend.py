@@ -36,14 +36,17 @@ def crrc(time, centroid, amplitude, tau):
     return amplitude * age * np.exp(1 - age)
 
 
-def overload_record(sign=1, gain_after=25e-3, tau_after=25e-9, tail=20e-3, tail_tau=2e-6, last_at=14e-6):
+def overload_record(sign=1, gain_after=25e-3, tau_after=25e-9, tail=20e-3, tail_tau=2e-6, last_at=14e-6,
+                    tau_before=25e-9, step=0.5e-9):
     """Probe at 0.5 us, 100 MIP at 1.5 us clipped at 0.5 V with a slow tail, probe at last_at."""
-    time = np.unique(np.round(np.concatenate([np.arange(0, 14.5e-6, 0.5e-9), [14.5e-6]]), 13))
+    end = last_at + 0.5e-6
+    corners = [start + edge for start in (0.5e-6, 1.5e-6, last_at) for edge in (0, 0.2e-9, 1.0e-9, 1.2e-9)]
+    time = np.unique(np.round(np.concatenate([np.arange(0, end, step), [end], corners]), 13))
     current = sign * (charge_current(time, 0.5e-6, 1) + charge_current(time, 1.5e-6, 100)
                       + charge_current(time, last_at, 1))
-    overload = np.clip(crrc(time, 1.5006e-6, sign * 2.5, 25e-9), -0.5, 0.5)
+    overload = np.clip(crrc(time, 1.5006e-6, sign * 2.5, tau_before), -0.5, 0.5)
     overload += np.where(time > 1.5e-6, sign * tail * np.exp(-(time - 1.5e-6) / tail_tau), 0)
-    output = (BASELINE + crrc(time, 0.5006e-6, sign * 25e-3, 25e-9) + overload
+    output = (BASELINE + crrc(time, 0.5006e-6, sign * 25e-3, tau_before) + overload
               + crrc(time, last_at + 0.6e-9, sign * gain_after, tau_after))
     return time, current, output
 
@@ -142,6 +145,16 @@ def test_recovery_reports_both_changes(gain_after, tau_after, expected_gain):
     gain, peaking, _ = frontend.recovery(time, current, output)
     assert gain == pytest.approx(expected_gain, abs=0.02)
     assert peaking == pytest.approx(2.0, abs=0.05)
+
+
+@pytest.mark.parametrize("tau_after, expected_peaking", [(75e-9, 0.0), (76.5e-9, 2.0)])
+def test_recovery_of_a_slow_pulse_on_a_coarse_step(tau_after, expected_peaking):
+    # 75 ns peaking recorded every 2 ns, as in the slow-range bench
+    time, current, output = overload_record(1, gain_after=25e-3 * 0.97, tau_after=tau_after, last_at=30e-6,
+                                            tau_before=75e-9, step=2e-9)
+    gain, peaking, _ = frontend.recovery(time, current, output)
+    assert gain == pytest.approx(3.0, abs=0.05)
+    assert peaking == pytest.approx(expected_peaking, abs=0.1)
 
 
 def test_probe_before_recovery_fails():
