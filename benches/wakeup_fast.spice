@@ -10,8 +10,8 @@ xchan in out iref en range vdd 0 channel
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) i(vcharge) v(en)
+save v(out) i(vcharge) v(en) v(xchan.vgf) v(xchan.xcore.xpre.gf) v(xchan.xcore.xsh.gi)
 tran 0.5n 11.8u 0 0.5n
-wrdata wakeup.txt v(out) i(vcharge) v(en)
+wrdata wakeup.txt v(out) i(vcharge) v(en) v(xchan.vgf) v(xchan.xcore.xpre.gf) v(xchan.xcore.xsh.gi)
 .endc
 .end

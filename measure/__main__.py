@@ -33,8 +33,12 @@ def linearity_bench(folder):
     return {"deviation_pct": linearity.deviation(charges, peaks) * 100}
 
 
+SERVO = "v(xchan.vgf)"
+HELD_GATES = ("v(xchan.xcore.xpre.gf)", "v(xchan.xcore.xsh.gi)")
+
+
 def wakeup_bench(folder):
-    table = read(folder / "wakeup.txt", ["time", OUTPUT, CHARGE, "v(en)"])
+    table = read(folder / "wakeup.txt", ["time", OUTPUT, CHARGE, "v(en)", SERVO, *HELD_GATES])
     time = table["time"]
     edges = pulse.charge_pulses(time, table[CHARGE])
     if len(edges) != 2:
@@ -43,7 +47,9 @@ def wakeup_bench(folder):
     late = pulse.measure(time, table[OUTPUT], table[CHARGE], *edges[1])
     enable = settle.rising_edge(time, table["v(en)"])
     sys.stderr.write(f"first pulse {1e6 * (edges[0][0] - enable):.3f} us after enable\n")
-    return {"error_pct": abs(early.peak - late.peak) / abs(late.peak) * 100}
+    offset = sequencing.gate_offset(time, [table[gate] for gate in HELD_GATES], table[SERVO], edges[1][0])
+    return {"error_pct": abs(early.peak - late.peak) / abs(late.peak) * 100,
+            "peaking_ns": late.peaking * 1e9, "gate_offset_mv": offset * 1e3}
 
 
 def settle_bench(folder):

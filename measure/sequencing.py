@@ -5,12 +5,13 @@
 import numpy as np
 
 from . import pulse
-from .waveform import WaveformError
+from .waveform import WaveformError, window_mean
 
 SUPPLY_MIN = 1.62
 SUPPLY_TOLERANCE = 1e-3
 MIN_SWING = 0.1
 SEARCH = 0.3e-6
+GATE_WINDOW = 100e-9
 
 
 def crossing(time, signal, level):
@@ -88,3 +89,12 @@ def early_error(table, event, output="v(out)", current="i(vcharge)"):
     late = pulse.measure(time, table[output], table[current], *pulses[1], until=pulses[1][1] + SEARCH)
     return (abs(early.peak - late.peak) / abs(late.peak), abs(early.peaking - late.peaking) / late.peaking,
             pulses[0][0] - event)
+
+
+def gate_offset(time, gates, servo, before):
+    """Largest distance of a held gate from the servo output, each averaged over the
+    100 ns before the given time."""
+    if not gates:
+        raise WaveformError("no held gate in the record")
+    start = before - GATE_WINDOW
+    return max(abs(window_mean(time, gate - servo, start, before)) for gate in gates)

@@ -102,6 +102,24 @@ def test_wakeup_error():
     assert benches.wakeup_bench(CASES / "wakeup_short")["error_pct"] == pytest.approx(3.0, abs=0.05)
 
 
+def test_wakeup_peaking_of_the_late_pulse():
+    # the case's pulses peak one time constant, 25 ns, after their charge
+    assert benches.wakeup_bench(CASES / "wakeup_short")["peaking_ns"] == pytest.approx(25.0, abs=0.6)
+
+
+def test_wakeup_gate_offset_takes_the_farther_gate():
+    assert benches.wakeup_bench(CASES / "wakeup_short")["gate_offset_mv"] == pytest.approx(4.0, abs=1e-6)
+
+
+def test_wakeup_without_the_gates_fails(tmp_path):
+    table = read(CASES / "wakeup_short" / "wakeup.txt", ["time", "v(out)", "i(vcharge)", "v(en)"])
+    names = ["time", "v(out)", "i(vcharge)", "v(en)"]
+    rows = np.column_stack([table[name] for name in names])
+    np.savetxt(tmp_path / "wakeup.txt", rows, header=" ".join(names), comments="")
+    with pytest.raises(WaveformError):
+        benches.wakeup_bench(tmp_path)
+
+
 @pytest.mark.parametrize("case", ["settle_first_slow", "settle_second_slow"])
 def test_settle_takes_the_slowest_node(case):
     # 1 V with 200 ns reaches 1 mV at 200 ns * ln(1000); the 0.5 V node is quicker

@@ -191,3 +191,30 @@ def test_power_on_bench_needs_the_supply_column(tmp_path):
     write(tmp_path / "power_on.txt", ["time", "v(out)", "i(vcharge)"], [time, output, current])
     with pytest.raises(WaveformError):
         benches.power_on_bench(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Held gates
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("first, second", [(3e-3, -5e-3), (-5e-3, 3e-3)])
+def test_gate_offset_takes_the_larger_distance(first, second):
+    time = np.linspace(0, 2e-6, 2001)
+    servo = 1.3 + 0.01 * time / 2e-6
+    gates = [servo + first, servo + second]
+    assert sequencing.gate_offset(time, gates, servo, 1.5e-6) == pytest.approx(5e-3, rel=1e-9)
+
+
+def test_gate_offset_averages_only_before_the_pulse():
+    time = np.linspace(0, 2e-6, 2001)
+    servo = np.full(time.size, 1.3)
+    gate = servo + np.where(time < 1.5e-6, 2e-3, 50e-3)
+    assert sequencing.gate_offset(time, [gate], servo, 1.5e-6) == pytest.approx(2e-3, rel=1e-6)
+
+
+def test_gate_offset_needs_a_gate_and_a_record():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(WaveformError):
+        sequencing.gate_offset(time, [], np.ones(11), 0.5e-6)
+    with pytest.raises(WaveformError):
+        sequencing.gate_offset(time, [np.ones(11)], np.ones(11), 0.05e-6)

@@ -73,14 +73,18 @@ def linearity_case(name, compression):
 
 
 def wakeup_case(name, early_share):
-    """Enable at 1 us, 1 MIP at 3 us (scaled by early_share) and at 11 us."""
+    """Enable at 1 us, 1 MIP at 3 us (scaled by early_share) and at 11 us, the held
+    gates 2 mV above and 4 mV under the servo."""
     time = time_grid(11.8e-6, fine_from=(3e-6, 11e-6))
     enable = np.interp(time, [1e-6, 1.001e-6], [0, 1.8])
     current = charge_current(time, 3e-6, 1) + charge_current(time, 11e-6, 1)
     output = (BASELINE + crrc(time, 3e-6 + 0.6e-9, early_share * GAIN)
               + crrc(time, 11e-6 + 0.6e-9, GAIN))
+    servo = np.full(time.size, 1.3)
     write(HERE / name / "wakeup.txt", {"time": time, "v(out)": output,
-                                       "i(vcharge)": current, "v(en)": enable})
+                                       "i(vcharge)": current, "v(en)": enable, "v(xchan.vgf)": servo,
+                                       "v(xchan.xcore.xpre.gf)": servo + 2e-3,
+                                       "v(xchan.xcore.xsh.gi)": servo - 4e-3})
 
 
 def settle_case(name, first, second):

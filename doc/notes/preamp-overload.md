@@ -54,7 +54,29 @@ locked row asks for at least 60 ns. A clamp with less leakage at rest (a stacked
 device switched off outside an overload) was not tried, because a hold well that follows `gi`
 upwards met the rows.
 
-The Rf gate was not changed, because the bench runs the fast range only, where `gf` loses
-about 1.3 mV at ff_hot. In the slow range it loses 3.8 mV at ff_hot and leaves the gain 1.95 %
-off after -100 MIP. The same hold well on `gf` removed that in a hand run (section 6 of
-shaper-overload.md).
+The Rf gate was not changed at first, because the `overload` bench runs the fast range only,
+where `gf` loses about 1.3 mV at ff_hot. In the slow range it loses 3.8 mV at ff_hot and leaves
+the gain 1.95 % off after -100 MIP in a hand run.
+
+## 4. Slow range
+
+The bench `overload_slow` repeats the sequence in the slow range, with the last probe at 60 us,
+because OUT needs about 40 us to return within 1 mV after +100 MIP there (the shaper's Rdc and
+Cs). `signoff sim signoff/channel.toml overload_slow --corner tt,ss_cold,ff_hot --samples 0` on
+3346589 gave the figures below (positive run first).
+
+| Corner  | Gain change (%) | Peaking change (%) | Recovery (us) |
+|---------|-----------------|--------------------|---------------|
+| tt      | 0.05 / 0.18     | 0.02 / 0.08        | 39.8 / 10.0   |
+| ss_cold | 0.01 / 0.07     | 0.02 / 0.10        | 45.2 / 10.3   |
+| ff_hot  | 0.04 / 1.51     | 0.04 / 1.63        | 29.3 / 10.3   |
+
+The rows `overload_slow_gain` and `overload_slow_peaking` are missed at ff_hot after -100 MIP,
+for the cause of section 2 on `gf`.
+
+| Attempt | Change | Result |
+|---------|--------|--------|
+| 1 | The `gf` hold devices in their own n-well, lifted with `fb` through a 100 fF MIM, pinned to vgf by a long low-Vt device with its gate on `fb` and tied to vgf while fs is high, as in the shaper; switches L = 0.35 um; drawn and extracted | The same command: after +100 MIP OUT stays 2.4 mV off at 60 us at tt, and no corner returns within 1 mV, so the rows could not be measured. The nodes were not probed. The likely cause is the positive run, which pulls `fb` to ground and so the well about 0.55 V under vgf, where the p+ terminals on vgf and `gf` conduct into it. Reverted. |
+
+A well that follows `fb` only upwards (a diode from the well to vgf, so it can rise but not fall
+under vgf) is the next step.
