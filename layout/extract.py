@@ -101,10 +101,24 @@ def main():
     if sorted(found) != sorted(ports):
         sys.exit(f"extracted ports {found} differ from the schematic's {ports}")
     lines[header[0]] = ".subckt preamp " + " ".join(ports)
+
+    # Depending on the generated cell names, ext2spice can leave a cell's substrate
+    # as a local node (dev19_nfet_01v8_lvt_1/VSUBS) instead of joining it to the
+    # chip substrate, which is ground. Left floating, it would couple every node
+    # with substrate capacitance to every other.
+    joined = 0
+    for index, line in enumerate(lines):
+        words = line.split()
+        if any(word.endswith("/VSUBS") for word in words):
+            lines[index] = " ".join(GROUND if word.endswith("/VSUBS") else word for word in words)
+            joined += 1
+    if any("VSUBS" in line for line in lines):
+        sys.exit("the extracted netlist keeps a substrate node that is not ground")
     NETLIST.write_text("\n".join(lines) + "\n")
     devices = sum(1 for line in lines if line[:1] in "Xx")
     capacitors = sum(1 for line in lines if line[:1] in "Cc")
-    print(f"preamp: {devices} devices, {capacitors} capacitors, {NETLIST.relative_to(ROOT)}")
+    print(f"preamp: {devices} devices, {capacitors} capacitors, {joined} lines with a local substrate joined "
+          f"to {GROUND}, {NETLIST.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":
