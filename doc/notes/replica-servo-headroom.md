@@ -163,9 +163,11 @@ The node appears only when the substrate of an isolated cell is declared global 
 without it, the same tree with only the low-Vt input has it, and the low-Vt input with every
 cell index raised by one has it not. Renaming the node to vss gives, pair by pair, the
 capacitances of the design extracted with the raised indices, so the figures of section 3
-use the renamed netlist. The fix belongs in
-`layout/extract.py`, which should map the node to vss or stop when a `VSUBS` node is left in
-the netlist. Until then the channel rows must not be read from `build/extracted`.
+use the renamed netlist. `layout/extract.py` now joins every local substrate node to vss and
+stops when any other `VSUBS` node is left (29 netlist lines joined at 6713407). `signoff sim
+signoff/channel.toml headroom pulse_slow pulse_fast --corner ss_cold --samples 0` on that
+netlist gave the ss_cold figures of section 3 again (84.84 ns slow, 27.44 ns fast, 211.3 mV at
+85 C).
 
 ## 6. Open points
 
