@@ -16,9 +16,11 @@ Vdd    vdd    0 DC {vdd} PWL(0 {supply_from*vdd} {supply_at} {supply_from*vdd} {
 Vbench vbench 0 {vdd}
 
 * reference current from a bench PMOS mirror
+* The mirror is large, so its own mismatch in the sample runs stays a few
+* tenths of a percent of the reference and the channel's spread is its own.
 Iref_set   ref_gate 0        20u
-Xref_diode ref_gate ref_gate vbench vbench sky130_fd_pr__pfet_01v8 W=10 L=2 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-Xref_out   iref_bench ref_gate vbench vbench sky130_fd_pr__pfet_01v8 W=10 L=2 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+Xref_diode ref_gate ref_gate vbench vbench sky130_fd_pr__pfet_01v8 W=80 L=16 nf=2 ad=11.6 as=23.2 pd=82.9 ps=165.8
+Xref_out   iref_bench ref_gate vbench vbench sky130_fd_pr__pfet_01v8 W=80 L=16 nf=2 ad=11.6 as=23.2 pd=82.9 ps=165.8
 Vref_sense iref_bench iref 0
 
 * enable and range through 1 kOhm with 1 ns edges

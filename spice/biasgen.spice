@@ -23,23 +23,84 @@ xenb3p  enb_o  en_o   vdd    vdd  sky130_fd_pr__pfet_01v8 W=4 L=0.3 nf=1 ad=1.16
 * The input node sits near 1.2 V at ss_cold, above what an NMOS switch can pass
 * with a 1.62 V gate, so the series switch is a PMOS driven by enb_o. The pin
 * never rises above the bench supply, so the switch stays off in power-down.
-xrefsw  ncas   enb_o  iref   vdd  sky130_fd_pr__pfet_01v8 W=40 L=0.3 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45         $ wide for the drop, L = 0.3 against leakage
-xrefc   ncas   ncas   nbias  vss  sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=4   $ wide, keeps the iref pin low
-xrefn   nbias  nbias  vss    vss  sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4    $ 5 uA per unit, low Vgs
+xrefsw  ncref  enb_o  iref   vdd  sky130_fd_pr__pfet_01v8 W=40 L=0.3 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45         $ wide for the drop, L = 0.3 against leakage
 
-* outputs, 5 uA per unit
-xprec   ib_pre ncas   npre   vss  sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=4   $ 20 uA
-xpren   npre   nbias  vss    vss  sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4    $ 20 uA
-xshc    ib_sh  ncas   nsh    vss  sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2   $ 10 uA
-xshn    nsh    nbias  vss    vss  sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2    $ 10 uA
-xbufc   ib_buf ncas   nbuf   vss  sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2   $ 10 uA
-xbufn   nbuf   nbias  vss    vss  sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2    $ 10 uA
-xrepc   ib_rep ncas   nrep   vss  sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2   $ 10 uA
-xrepn   nrep   nbias  vss    vss  sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2    $ 10 uA
-xpbc    pbias  ncas   npb    vss  sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2   $ 10 uA, own PMOS mirror
-xpbn    npb    nbias  vss    vss  sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2    $ 10 uA, own PMOS mirror
-xflc    vref   ncas   nfl    vss  sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=12  $ 60 uA follower bias
-xfln    nfl    nfilt  vss    vss  sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=12   $ 60 uA follower bias
+* IREF enters a reference of long units (W = L = 8 um at 5 uA). ib_rep sets the
+* replica's R one for one and the PMOS mirror sets the VREF stack current, so
+* both are copies of this reference. ib_pre is one too: taken from the second
+* reference it came up too late for the preamp's filtered bias at ss_cold.
+* The reference cascodes are four times as wide as the output cascodes. Their
+* lower Vgs takes back most of the rise in nref and keeps the iref pin near
+* 1.25 V at ss_cold, below the knee of the bench mirror. The long units of the
+* outputs then run 50 mV lower in Vds than the reference (0.3 % of current).
+xrefc1  ncref  ncref  nref   vss  sky130_fd_pr__nfet_01v8_lvt W=80 L=0.5 nf=4 ad=14.5 as=14.5 pd=101.45 ps=101.45   $ low Vgs, keeps the iref pin low
+xrefc2  ncref  ncref  nref   vss  sky130_fd_pr__nfet_01v8_lvt W=80 L=0.5 nf=4 ad=14.5 as=14.5 pd=101.45 ps=101.45
+xrefc3  ncref  ncref  nref   vss  sky130_fd_pr__nfet_01v8_lvt W=80 L=0.5 nf=4 ad=14.5 as=14.5 pd=101.45 ps=101.45
+xrefc4  ncref  ncref  nref   vss  sky130_fd_pr__nfet_01v8_lvt W=80 L=0.5 nf=4 ad=14.5 as=14.5 pd=101.45 ps=101.45
+xrefn1  nref   nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58        $ 20 uA
+xrefn2  nref   nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrefn3  nref   nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrefn4  nref   nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* copies
+xrepc1  ib_rep ncref  nrep   vss  sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58       $ 10 uA, sets R
+xrepc2  ib_rep ncref  nrep   vss  sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrepn1  nrep   nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58        $ 10 uA, sets R
+xrepn2  nrep   nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpbc1   pbias  ncref  npb    vss  sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58       $ 10 uA, own PMOS mirror
+xpbc2   pbias  ncref  npb    vss  sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpbn1   npb    nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58        $ 10 uA, own PMOS mirror
+xpbn2   npb    nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xprec1  ib_pre ncref  npre   vss  sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58       $ 20 uA
+xprec2  ib_pre ncref  npre   vss  sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xprec3  ib_pre ncref  npre   vss  sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xprec4  ib_pre ncref  npre   vss  sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpren1  npre   nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58        $ 20 uA
+xpren2  npre   nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpren3  npre   nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpren4  npre   nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* The shaper, buffer and follower sinks mirror a second reference of short
+* units, fed with 10 uA by the PMOS mirror. On the first reference their
+* long units delayed the wake-up by 0.2 us.
+xgenc1  ncas   ncas   nbias  vss  sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58       $ 10 uA, second reference
+xgenc2  ncas   ncas   nbias  vss  sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xgenn1  nbias  nbias  vss    vss  sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58        $ 10 uA, second reference
+xgenn2  nbias  nbias  vss    vss  sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* copies
+xshc1   ib_sh  ncas   nsh    vss  sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58       $ 10 uA
+xshc2   ib_sh  ncas   nsh    vss  sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xshn1   nsh    nbias  vss    vss  sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58        $ 10 uA
+xshn2   nsh    nbias  vss    vss  sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbufc1  ib_buf ncas   nbuf   vss  sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58       $ 10 uA
+xbufc2  ib_buf ncas   nbuf   vss  sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbufn1  nbuf   nbias  vss    vss  sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58        $ 10 uA
+xbufn2  nbuf   nbias  vss    vss  sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xflc1   vref   ncas   nfl    vss  sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58       $ 60 uA follower bias
+xflc2   vref   ncas   nfl    vss  sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xflc3   vref   ncas   nfl    vss  sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xflc4   vref   ncas   nfl    vss  sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xflc5   vref   ncas   nfl    vss  sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xflc6   vref   ncas   nfl    vss  sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xflc7   vref   ncas   nfl    vss  sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xflc8   vref   ncas   nfl    vss  sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xflc9   vref   ncas   nfl    vss  sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xflc10  vref   ncas   nfl    vss  sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xflc11  vref   ncas   nfl    vss  sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xflc12  vref   ncas   nfl    vss  sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xfln1   nfl    nfilt  vss    vss  sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58        $ 60 uA follower bias
+xfln2   nfl    nfilt  vss    vss  sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xfln3   nfl    nfilt  vss    vss  sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xfln4   nfl    nfilt  vss    vss  sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xfln5   nfl    nfilt  vss    vss  sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xfln6   nfl    nfilt  vss    vss  sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xfln7   nfl    nfilt  vss    vss  sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xfln8   nfl    nfilt  vss    vss  sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xfln9   nfl    nfilt  vss    vss  sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xfln10  nfl    nfilt  vss    vss  sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xfln11  nfl    nfilt  vss    vss  sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xfln12  nfl    nfilt  vss    vss  sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * The follower sink is six times the reference, so its gate has its own noise
 * filter. Like the VREF filter it is bypassed while fs is high.
@@ -52,15 +113,54 @@ xcnflt  nfilt  vss    sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2                  
 xnbcl   nbias  enb_o  vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ minimum switch
 xnfcl   nfilt  enb_o  vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ minimum switch
 xnccl   ncas   enb_o  vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ minimum switch
+xnrcl   nref   enb_o  vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ minimum switch
+xncrcl  ncref  enb_o  vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ minimum switch
 xpbcl   pbias  en_o   vdd    vdd  sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ minimum switch
 
 * ------------------------------------------------------------------------------
 * PMOS mirror
 * ------------------------------------------------------------------------------
 
-xpbd    pbias  pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10     $ 1 uA per unit
-xpstk1  nstk   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10     $ 10 uA into the stack
-xpstk2  nstk   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10     $ 10 uA into the stack
+xpbd1   pbias  pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ 1 uA per unit
+xpbd2   pbias  pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpbd3   pbias  pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpbd4   pbias  pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpbd5   pbias  pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpbd6   pbias  pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpbd7   pbias  pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpbd8   pbias  pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpbd9   pbias  pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpbd10  pbias  pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpstk1  nstk   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ 20 uA into the stack
+xpstk2  nstk   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpstk3  nstk   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpstk4  nstk   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpstk5  nstk   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpstk6  nstk   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpstk7  nstk   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpstk8  nstk   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpstk9  nstk   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpstk10 nstk   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpstk11 nstk   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpstk12 nstk   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpstk13 nstk   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpstk14 nstk   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpstk15 nstk   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpstk16 nstk   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpstk17 nstk   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpstk18 nstk   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpstk19 nstk   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpstk20 nstk   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpgen1  ncas   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ 10 uA into the second reference
+xpgen2  ncas   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpgen3  ncas   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpgen4  ncas   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpgen5  ncas   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpgen6  ncas   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpgen7  ncas   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpgen8  ncas   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpgen9  ncas   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpgen10 ncas   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xptmr   tcap   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ 1 uA timer current
 
 * Low-Vt PMOS sources leak about 0.3 uA into the stack at ff_hot with their
@@ -119,7 +219,7 @@ xdhys   dtop   nok    dhys   vdd  sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.2
 * comparator
 * The output copy is 10 % wider than the diode, so with no tail current the
 * output rests high and the supply reads as not good.
-xdtail  dtail  nbias  vss    vss  sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ 1 uA
+xdtail  dtail  nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt W=1.6 L=8 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78      $ 1 uA, a fifth of the long unit
 xdin1   dmir   vza    dtail  vss  sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ low offset
 xdin2   dcmp   vdiv   dtail  vss  sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ low offset
 xdld    dmir   dmir   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ mirror load

@@ -77,7 +77,10 @@ xpin56  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.
 xpin57  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpin58  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpincl  ibias  en     vdd    vdd  sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ minimum switch
-xpdc    nbias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4      $ Rdc mirror reference
+xpdc1   nbias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ Rdc mirror reference
+xpdc2   nbias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdc3   nbias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdc4   nbias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * copy current reference
 * Four units of the former 1.45 uA reference feed a four times larger sink
@@ -273,15 +276,41 @@ xrdc15  ndc    vgdc   vref   vref sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 nf=1 a
 xrdc16  ndc    vgdc   vref   vref sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Rdc unit
 
 * NMOS sinks, 43 nA per unit at tt
-xnd     nbias  nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16  $ 0.68 uA reference
-xnslow  ndc    nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2   $ Rdc unit current, slow range
-xnstep  nsw    nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8   $ added in the fast range
+xnd1    nbias  nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ 0.68 uA reference
+xnd2    nbias  nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnd3    nbias  nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnd4    nbias  nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnd5    nbias  nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnd6    nbias  nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnd7    nbias  nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnd8    nbias  nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnd9    nbias  nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnd10   nbias  nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnd11   nbias  nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnd12   nbias  nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnd13   nbias  nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnd14   nbias  nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnd15   nbias  nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnd16   nbias  nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnslow1 ndc    nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ Rdc unit current, slow range
+xnslow2 ndc    nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnstep1 nsw    nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ added in the fast range
+xnstep2 nsw    nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnstep3 nsw    nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnstep4 nsw    nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnstep5 nsw    nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnstep6 nsw    nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnstep7 nsw    nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnstep8 nsw    nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnsw    ndc    rangeb nsw    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ minimum switch
 
 * vgdc follower
 xdcfol  nfol   ndc    vgdc   vss  sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.7 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ndc 0.3-0.7 V over the corners
 xdcfsw  nfol   enb    vdd    vdd  sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ open in power-down, the native device leaks at Vgs = 0
-xdcsnk  vgdc   nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=4.2 L=0.5 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 m=4     $ 7 uA, small gate load on nbias
+xdcsnk1 vgdc   nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=4.2 L=0.5 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98         $ 7 uA, small gate load on nbias
+xdcsnk2 vgdc   nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=4.2 L=0.5 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xdcsnk3 vgdc   nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=4.2 L=0.5 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xdcsnk4 vgdc   nbias  vss    vss  sky130_fd_pr__nfet_01v8 W=4.2 L=0.5 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
 xcdc    ndc    vss    sky130_fd_pr__cap_mim_m3_1 W=7 L=7                                                              $ 100 fF, loop compensation
 
 * power-down clamps

@@ -63,28 +63,56 @@ high_po term, not simulated), and the mismatch of the vgdc branch was not looked
 
 ## 4. Floor outside the replica
 
-The replica holds R at a VREF / (k ib_rep), so the mismatch of the ib_rep mirror in the bias
-generator enters R one for one. Its reference and output (`xrefn` W = 5 um, L = 1 um, m = 4,
-and `xrepn` m = 2) each draw the mismatch of one 5 um2 finger, 2.44 mV. The Rf and Ri units
-themselves (W = 0.5 um, L = 3.5 um, 4.12 mV each) set the floor of the preamplifier and the
-shaper. Their shares are listed below, from the same two methods as section 3.
+The replica holds R at a VREF / (k ib_rep), so the mismatch of ib_rep against IREF enters R one
+for one, and the PMOS mirror of the bias generator sets the VREF stack current. The Rf and Ri
+units themselves (W = 0.5 um, L = 3.5 um, 4.12 mV each) set the floor of the preamplifier and
+the shaper. Attempt 3 rebuilt the bias generator's mirror (biasgen-reference-mirror.md). Before
+it, the reference and the ib_rep output (`xrefn` W = 5 um, L = 1 um, m = 4, and `xrepn` m = 2)
+each drew the mismatch of one 5 um2 finger, 2.44 mV.
 
-| Term                          | tt fast | tt slow | ss_cold fast | ss_cold slow |
-|-------------------------------|---------|---------|--------------|--------------|
-| ib_rep mirror in the bias generator | 3.6 %   | 5.9 %   | 4.2 %        | 6.2 %        |
-| Rf and Ri units               | 0.4 %   | 1.6 %   | 0.5 %        | 1.8 %        |
+The shares of the bias generator come from an operating point of the `pulse_fast` fixture, run
+by hand with ngspice at reltol = 1e-6, with each device shifted by 5 mV in turn and the vgf
+sensitivities of section 3. They are listed below for 156ebd7 and for attempt 3, in % of the
+peaking time (one sigma). The Rf and Ri row comes from the same two methods as section 3.
 
-With these, one sigma of the peaking time works out at 9.5 % fast and 13.9 % slow at tt before
-the change, and 5.3 % and 8.7 % now. The 1.3 % of the specification's budget is out of reach
-from this file. Even with an ideal replica the slow range stays above 6 % until the bias
-generator's mirror is rebuilt, and above 1.6 % with the present Rf and Ri units.
+| Term | Circuit | tt fast | tt slow | ss_cold fast | ss_cold slow |
+|------|---------|---------|---------|--------------|--------------|
+| ib_rep reference and output | 156ebd7 | 3.63 % | 5.85 % | 4.19 % | 6.11 % |
+| | attempt 3 | 0.34 % | 0.52 % | 0.41 % | 0.58 % |
+| PMOS mirror (VREF stack current) | 156ebd7 | 0.83 % | 1.15 % | 0.71 % | 0.94 % |
+| | attempt 3 | 0.18 % | 0.25 % | 0.16 % | 0.20 % |
+| VREF stack, follower sink, second reference | 156ebd7 | 0.14 % | 0.14 % | 0.11 % | 0.15 % |
+| | attempt 3 | 0.12 % | 0.16 % | 0.10 % | 0.13 % |
+| Bias generator in all | 156ebd7 | 3.73 % | 5.96 % | 4.26 % | 6.18 % |
+| | attempt 3 | 0.40 % | 0.60 % | 0.45 % | 0.62 % |
+| Bench IREF mirror | either | 0.66 % | 1.21 % | 0.74 % | 1.21 % |
+| Rf and Ri units | either | 0.4 % | 1.6 % | 0.5 % | 1.8 % |
+
+ib_pre moves vgf as well (0.85 mV per mV of the former `xpren` at tt, in either range), but it
+is left out of the table. The `pulse_slow` deck of the tt run, rerun by hand with that device
+shifted by 5 mV, peaked at 76.04 ns against 75.84 ns, where vgf predicted 3.6 % more. The likely
+reason is that vgf follows a change of level at the preamplifier output, which the feedback
+units see too. The same
+check gave 81.44 ns for `xrepn` (7.2 % predicted, 7.4 % seen), 74.64 ns for `xpbn` (1.6 % and
+1.6 %) and no change for the shaper's sink.
+
+The bench's IREF mirror (`Xref_diode` and `Xref_out` in benches/fixture.spice, pfet_01v8
+W = 10 um, L = 2 um) draws mismatch in the sample runs too, and after attempt 3 its share is
+larger than that of the bias generator.
+
+With these, one sigma of the peaking time works out at 3.9 % fast and 6.5 % slow at tt after
+attempt 3, with the replica's own 3.8 % and 6.2 % (section 3) as the largest part. The 1.3 %
+of the specification's budget is out of reach from the bias generator and the replica. The
+bench mirror and the Rf and Ri units alone leave 2.0 % in the slow range.
 
 ## 5. Attempts
 
 The attempts on `peaking_fast_mismatch` and the two sigma rows are listed below. Each figure
 comes from `signoff sim signoff/channel.toml pulse_fast pulse_slow --corner C --samples 10 -j 3`
-on the working tree of the time. Between attempt 2 and its final form the channel moved to the
-drawn and extracted preamplifier core, and the fixed-seed samples changed with it.
+on the working tree of the time (`-j 2` for attempt 3). Between attempt 2 and its final form the
+channel moved to the drawn and extracted preamplifier core, and the fixed-seed samples changed
+with it. Attempt 3 adds instances ahead of the preamplifier in the netlist, so the same seeds
+draw other values for the devices after them.
 
 | Attempt | Change | Fast range at tt (ns) | Sigma fast / slow at tt | Sigma fast / slow at ss_cold |
 |---------|--------|-----------------------|-------------------------|------------------------------|
@@ -92,6 +120,7 @@ drawn and extracted preamplifier core, and the fixed-seed samples changed with i
 | 1 | xpin as 58 separate units, four xpsk units into four xskd units, drop amplifier inputs W = L = 8 um | 20.24 to 25.84 | 0.069 / 0.095 | not run |
 | 2 | attempt 1, with the load mirror on 0.1 V of poly, a plain narrow output device at the level of `ndl` and a low-Vt slow-range Miller switch | 21.84 to 26.44 | 0.053 / 0.062 | 0.057 / 0.066 |
 | 2, final | attempt 2 with the two drop units 0.6 % short, extracted preamplifier core | 22.64 to 28.24 | 0.067 / 0.082 | 0.070 / 0.087 |
+| 3 | bias generator: ib_rep, the PMOS mirror and ib_pre copied from a reference of W = L = 8 um units, the other sinks from a second reference; every m= device of the bias generator and of the Rdc branch as separate instances | 23.24 to 26.44 | 0.038 / 0.059 | 0.039 / 0.062 |
 
 Attempt 1 left the load mirror as it was, and one sample reached 20.24 ns. Sizes that helped
 the offsets further were tried by hand on the bias_wakeup deck and dropped, because they slowed
@@ -112,9 +141,18 @@ compares the two.
 | a532be7 | 23.24 to 30.64 | 0.083 | 66.84 to 107.04 | 0.142 |
 | present | 22.64 to 28.24 | 0.067 | 66.04 to 87.44  | 0.082 |
 
+Attempt 3 is described in biasgen-reference-mirror.md. The same command on 156ebd7, rerun
+before it, gave 0.0675 / 0.0810 at tt and 0.0701 / 0.0869 at ss_cold, as the final row of
+attempt 2. After it the figures were 0.0382 / 0.0591 at tt and 0.0392 / 0.0619 at ss_cold, and
+the slow range spread over 70.44 to 82.44 ns at tt and 81.24 to 97.24 ns at ss_cold. The share
+estimate of section 4 (3.9 % and 6.5 % at tt) agrees with them within the spread of ten samples.
+
+No attempt was made on the replica after attempt 3. Its remaining shares are the offsets of the
+two amplifiers, and the sizes that cut them slowed the servo at wake-up, as described above.
+
 ## 6. Result
 
-`peaking_fast_mismatch` is met at tt with 2.6 ns below and 1.8 ns above the sample range, and at
-ff_hot (21.44 to 26.04 ns). At ss_cold one sample reaches 31.84 ns, because the extracted core
-peaks at 28.24 ns there without mismatch and the bias generator's mirror alone moves the
-peaking time by 4.2 % (one sigma). The sigma rows stay open with the final figures above.
+After attempt 3 `peaking_fast_mismatch` is met at tt (23.24 to 26.44 ns) and at ss_cold (26.04
+to 29.64 ns). Before it one sample reached 31.84 ns at ss_cold. The ff_hot samples (21.44 to
+26.04 ns) were last run before attempt 3. The sigma rows stay open at 0.038 and 0.059 at tt and
+0.039 and 0.062 at ss_cold.
