@@ -92,3 +92,7 @@ follow its drain voltage and a folding node that does not follow VDD. At ss_cold
 only 0.15 V to spare across `xmsrc`, so a cascode on the source does not fit without moving
 `pcas` and the output range. No preamplifier variant meeting the rows was found, and the step
 row was not analysed apart from the rejection.
+
+Attempts 3 and 4 of preamp-supply-rejection.md hold the source gate and icas with MOS
+capacitors, set the pcas split again, and meet both rows at tt, ss_cold and ff_hot. The shares
+in this note were taken before those changes.
