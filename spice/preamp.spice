@@ -84,7 +84,7 @@ xswicas icasd  fsb    icas   vdd  sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.2
 * Amplifier
 * ------------------------------------------------------------------------------
 
-xmin    drain  in     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=2400 L=0.3 nf=240 ad=348 as=350.9 pd=2470 ps=2490  $ thermal ENC, 2.5 mA, low Vt lowers IN and vgf by 0.1 V
+xmin    drain  in     vss    vss  sky130_fd_pr__nfet_01v8 W=2400 L=0.3 nf=240 ad=348 as=350.9 pd=2470 ps=2490  $ thermal ENC, 2.5 mA
 xmic    fold   icas   drain  vss  sky130_fd_pr__nfet_01v8_lvt W=1000 L=0.5 nf=100 ad=145 as=147.9 pd=1029 ps=1050  $ keeps the fold swing off the input
 xmsrc   fold   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8 W=325 L=1 nf=26 ad=47.12 as=50.75 pd=332.5 ps=358.1    $ gm/ID 3.5, low noise
 xmpc    out    pcas   fold   vdd  sky130_fd_pr__pfet_01v8_lvt W=200 L=1 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4  $ 100 uA, fold pole
@@ -120,11 +120,9 @@ xcf     in     fb     sky130_fd_pr__cap_mim_m3_1 W=6.48 L=6.48  $ Cf, halves the
 * Both units share an isolated p-well tied to IN, which removes their body
 * effect. The extraction keeps the p-well to deep n-well junction as its
 * capacitance, and the deep n-well diode to the substrate is in channel.spice,
-* because the extraction has no device for it. The unit is 0.6 um wide, which
-* keeps vgf 150 mV under VDD at ss, 1.62 V and 85 C. At 0.7 um the slow-range
-* overdrive fell so far that the servo kept only 41 deg of phase margin.
-xrf1    fb     gf     rfmid  in   sky130_fd_pr__nfet_01v8_lvt W=0.6 L=3.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ Rf unit, W for vgf headroom at ss
-xrf2    rfmid  gf     in     in   sky130_fd_pr__nfet_01v8_lvt W=0.6 L=3.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ Rf unit
+* because the extraction has no device for it.
+xrf1    fb     gf     rfmid  in   sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ Rf unit
+xrf2    rfmid  gf     in     in   sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ Rf unit
 
 * Rf gate divider
 * With the bodies of Rf and Ri on their own wells, the gate follows about half

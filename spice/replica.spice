@@ -120,16 +120,15 @@ xcmid   vmid   vss    sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4                  
 
 * Eight units in parallel between rtop and rbot, in one isolated p-well tied to
 * the sensed midpoint. The midpoint loop centres rtop and rbot on vmid, so the
-* drop is symmetric and the copies have no body effect. The unit is as wide as
-* Rf in the preamp, for the headroom of vgf.
-xcp1    rtop   vgf    rbot   vmid sky130_fd_pr__nfet_01v8_lvt W=0.6 L=3.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ Rf unit
-xcp2    rtop   vgf    rbot   vmid sky130_fd_pr__nfet_01v8_lvt W=0.6 L=3.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ Rf unit
-xcp3    rtop   vgf    rbot   vmid sky130_fd_pr__nfet_01v8_lvt W=0.6 L=3.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ Rf unit
-xcp4    rtop   vgf    rbot   vmid sky130_fd_pr__nfet_01v8_lvt W=0.6 L=3.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ Rf unit
-xcp5    rtop   vgf    rbot   vmid sky130_fd_pr__nfet_01v8_lvt W=0.6 L=3.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ Rf unit
-xcp6    rtop   vgf    rbot   vmid sky130_fd_pr__nfet_01v8_lvt W=0.6 L=3.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ Rf unit
-xcp7    rtop   vgf    rbot   vmid sky130_fd_pr__nfet_01v8_lvt W=0.6 L=3.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ Rf unit
-xcp8    rtop   vgf    rbot   vmid sky130_fd_pr__nfet_01v8_lvt W=0.6 L=3.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ Rf unit
+* drop is symmetric and the copies have no body effect.
+xcp1    rtop   vgf    rbot   vmid sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ Rf unit
+xcp2    rtop   vgf    rbot   vmid sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ Rf unit
+xcp3    rtop   vgf    rbot   vmid sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ Rf unit
+xcp4    rtop   vgf    rbot   vmid sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ Rf unit
+xcp5    rtop   vgf    rbot   vmid sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ Rf unit
+xcp6    rtop   vgf    rbot   vmid sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ Rf unit
+xcp7    rtop   vgf    rbot   vmid sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ Rf unit
+xcp8    rtop   vgf    rbot   vmid sky130_fd_pr__nfet_01v8_lvt W=0.5 L=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ Rf unit
 cwcp    vmid   vref   28f                                                                                        $ copies p-well to deep n-well junction, 54 um2 and 30 um
 xddncp  vss    vref   sky130_fd_pr__model__parasitic__diode_ps2dn area=100 perim=40                                $ deep n-well to substrate
 

@@ -12,14 +12,13 @@
 * mid, the side of Ci, inside a deep n-well at VREF. With the well on the
 * input side the body followed the signal and linearity_fast rose to 10 %. The
 * p-well junction is its capacitance at 0.25 V reverse bias, because the kit's
-* pw2dn diode model slows every transient about tenfold. The unit is as wide as
-* Rf in the preamp, for the headroom of vgf.
+* pw2dn diode model slows every transient about tenfold.
 
-xri1    in     gi     mid   mid   sky130_fd_pr__nfet_01v8_lvt  W=0.6   L=3.5   nf=1   ad=0.174   as=0.174   pd=1.78   ps=1.78   $ Rf unit, Ri = Rf/5
-xri2    in     gi     mid   mid   sky130_fd_pr__nfet_01v8_lvt  W=0.6   L=3.5   nf=1   ad=0.174   as=0.174   pd=1.78   ps=1.78
-xri3    in     gi     mid   mid   sky130_fd_pr__nfet_01v8_lvt  W=0.6   L=3.5   nf=1   ad=0.174   as=0.174   pd=1.78   ps=1.78
-xri4    in     gi     mid   mid   sky130_fd_pr__nfet_01v8_lvt  W=0.6   L=3.5   nf=1   ad=0.174   as=0.174   pd=1.78   ps=1.78
-xri5    in     gi     mid   mid   sky130_fd_pr__nfet_01v8_lvt  W=0.6   L=3.5   nf=1   ad=0.174   as=0.174   pd=1.78   ps=1.78
+xri1    in     gi     mid   mid   sky130_fd_pr__nfet_01v8_lvt  W=0.5   L=3.5   nf=1   ad=0.145   as=0.145   pd=1.58   ps=1.58   $ Rf unit, Ri = Rf/5
+xri2    in     gi     mid   mid   sky130_fd_pr__nfet_01v8_lvt  W=0.5   L=3.5   nf=1   ad=0.145   as=0.145   pd=1.58   ps=1.58
+xri3    in     gi     mid   mid   sky130_fd_pr__nfet_01v8_lvt  W=0.5   L=3.5   nf=1   ad=0.145   as=0.145   pd=1.58   ps=1.58
+xri4    in     gi     mid   mid   sky130_fd_pr__nfet_01v8_lvt  W=0.5   L=3.5   nf=1   ad=0.145   as=0.145   pd=1.58   ps=1.58
+xri5    in     gi     mid   mid   sky130_fd_pr__nfet_01v8_lvt  W=0.5   L=3.5   nf=1   ad=0.145   as=0.145   pd=1.58   ps=1.58
 
 * Ri gate precharge and hold
 * The Ri gates float between fast-start windows, so their own capacitance makes

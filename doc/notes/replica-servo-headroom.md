@@ -30,7 +30,10 @@ lowest. The isolated p-wells removed the body effect, but the preamplifier level
 At ss, 1.62 V and 85 C the unit ran at a Vgs of 0.98 V over an IN of 0.62 V. The row needs
 130 mV less, from the level, from the unit, or from both.
 
-## 3. Fix
+## 3. Attempt 3 in the design, then withdrawn
+
+The change below met the row at the locked corners and was committed (6713407), then taken out
+again, because the crossed corners failed with it (section 7). The row stays open.
 
 The input device xmin is an nfet_01v8_lvt, and the resistor unit is 0.6 um wide instead of
 0.5 um at the same length of 3.5 um, in Rf (two units), Ri (five) and the replica copies
@@ -180,3 +183,23 @@ sits deeper in saturation.
 
 The crossed corners of doc/notes/crossings.md were not rerun, except ss, 1.62 V, 85 C with high
 capacitance, which is the ss_cold run at 85 C above.
+
+## 7. Attempt 3 at the crossed corners
+
+`make crossings` at 398b867, with attempt 3 in the design, gave the figures below, beside the
+same benches run with attempt 3 taken out and everything else equal (`signoff sim
+records/crossings.toml pulse_fast loop_replica --corner ff_cold_cap_high,tt_cold --samples 0`).
+
+| Figure                                              | Attempt 3 | Without it |
+|-----------------------------------------------------|-----------|------------|
+| pulse_fast, ff, 1.98 V, 85 C, high capacitance (ns) | 31.64     | 27.84      |
+| pulse_slow, same corner (ns)                        | 93.84     | not run    |
+| loop_replica lowest, tt at -20 C (deg)              | 38.84     | 43.64      |
+| loop_replica lowest, ff, 1.98 V, -20 C, high capacitance (deg) | 40.38 | 44.61 |
+
+The peaking time crossed the specification's window and the servo margin fell further under
+45 degrees at both cold crossings, so the attempt was withdrawn. Without it, `signoff sim
+signoff/channel.toml headroom --corner ss_cold --samples 0` gives 106.6 mV at -20 C and
+18.0 mV at 85 C again. The servo's slow-range margin in the cold is short of 45 degrees even
+without the attempt, and any wider unit lowers it further, so the next attempt must start from
+the servo's compensation.
