@@ -98,7 +98,7 @@ that shows whether the fix works.
      - Fast-range vgf sits within 0.6 mV of VDD at ss_cold, so R is not regulated, and the fast peaking reaches 34.0 ns at ss, 85 C and 18.8 ns at ff, -20 C.
      - blocks peaking at the temperature ends
      - The replica is a constant-resistance servo: eight Rf-unit copies carry a current mirrored from IREF with a drop that is a fraction of VREF, centred on the filtered preamplifier output.
-     - peaking_fast_temperature and peaking_slow_temperature: 28.0 to 29.2 ns and 88.0 to 89.4 ns at ss_cold, 22.0 to 23.6 ns and 65.6 to 66.6 ns at ff_hot, both ends met; vgf_headroom still open (24 mV at ss_cold, 85 C)
+     - peaking_fast_temperature and peaking_slow_temperature, met at both ends in the CI run of 7825d79; vgf_headroom open (18.0 mV at ss_cold, 85 C, three attempts in doc/notes/replica-servo-headroom.md)
    * - 10
      - A RANGE edge with EN high leaves the held gates in the old range (25.6 ns after a switch to slow).
      - blocks the range pin while enabled
@@ -107,23 +107,23 @@ that shows whether the fix works.
    * - 11
      - A -100 MIP charge lifts the Ri gate above the n-well of its hold switch, and the gain stays 6 % (22 % at ff_hot) low until the next enable.
      - blocks gain after a large signal
-     - Not fixed: a clamp across Rf cured it but its leakage cut the slow peaking at ff_hot below 60 ns, and moving the hold-switch wells to VDD moved the held gates.
-     - overload, open in signoff/pending: 3.5 % at tt and 21.8 % at ff_hot
+     - The Ri gate hold devices sit in their own n-well, lifted with the shaper input through 100 fF and pinned to vgf by a long low-Vt device.
+     - overload_gain and overload_peaking met at every corner (at most 0.15 %, CI run of 7825d79); overload_slow open at ff_hot (1.52 %), where the Rf gate loses charge
    * - 12
      - 100 nA of detector leakage at wake-up gives a 7.8 % error on the 1 MIP pulse.
      - risks the wake-up rows
      - The shaper's reset (fsr) opens about 0.35 us after the preamplifier's.
-     - wakeup_fast_leakage and wakeup_slow_leakage with +-100 nA; the slow range at ss_cold is still open
+     - wakeup_fast_leakage and wakeup_slow_leakage with +-100 nA, met at every corner (CI run of 7825d79)
    * - 13
      - 10 mV at 1 MHz on VDD gives 5.4 mV at OUT, and a 100 mV step moves OUT by up to 52 mV.
      - risks every figure on a real supply
      - The pcas decoupling is split between VDD and VSS and the shaper's reference input sits behind a filter of VREF; not enough at ss_cold and ff_hot.
-     - supply, open in signoff/pending
+     - supply, open in signoff/pending (6.0 dB and 32.6 mV at ss_cold in the slow range, CI run of 7825d79)
    * - 14
      - ENC at ff, 1.62 V, 85 C is 775 e on the schematic, and extraction may use the rest of the margin.
      - risks enc_fast on the extracted core
      - Short input wiring in the drawn core, the input array next to Rf and Cf.
-     - enc on the extracted core: 651, 595 and 734 e at tt, ss_cold and ff_hot, and 750 e at ff, 1.62 V, 85 C (768 e on the schematic, records/crossings.md)
+     - enc on the extracted core: 655, 598 and 741 e at tt, ss_cold and ff_hot (CI run of 7825d79), ff, 1.62 V, 85 C in records/crossings.md
    * - 15
      - Headroom gained by wider units puts the slow range in moderate inversion.
      - blocks peaking_slow on that route
@@ -148,7 +148,7 @@ that shows whether the fix works.
      - The servo has no stability bench; its slow-range margin may fall near 27 degrees.
      - risks bias_wakeup and the restart
      - Two-stage servo amplifier with Miller compensation, larger in the slow range.
-     - replica_phase_margin: at least 68 degrees in both ranges with fs high and low at tt, ss_cold and ff_hot
+     - replica_phase_margin: at least 50.8 degrees in both ranges with fs high and low at tt, ss_cold and ff_hot (CI run of 7825d79); the cold crossed corners are in doc/notes/crossings.md
    * - 20
      - Powered up with EN high, the window fires while VDD is still rising, and the 1 MIP pulse is 93 % low at 15 us.
      - blocks use with EN tied high

@@ -96,8 +96,9 @@ def pending():
 
 def render(rows, when):
     out = [f"Figures of `signoff run` on signoff/channel.toml and signoff/preamp.toml on {when}. The channel",
-           "rows simulate the transistor-level schematic with estimated wire loads. A figure marked e comes",
-           "from the extracted preamplifier. Other runs lists mismatch, the temperature ends and the crossed",
+           "rows simulate the extracted preamplifier with the other blocks on their schematics, which signoff",
+           "reports as runs on the schematic, and a figure marked e comes from a run that it reports as",
+           "extracted. Other runs lists mismatch, the temperature ends and the crossed",
            "corners of records/crossings.md, which is written by its own run. Status is signoff's verdict on",
            "the row. Where a bench prints a figure for each range, the fast range comes first.", "",
            "| Row | Limit | Unit | tt | ss_cold | ff_hot | Other runs | Status |",

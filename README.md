@@ -40,67 +40,79 @@ row simulates its merged extracted netlist (`layout/extract.py`).
 
 ## 1 Results
 
-In the clean-clone CI run of commit bc9e327 on 2026-12-20, with the extracted preamplifier, the
-channel met every row of the specification that has a bench at tt, ss_cold and ff_hot, the peaking time under
-mismatch included (22.64 to 28.24 ns over ten samples at tt). The ENC was 656 e at tt and
-741 e at ff_hot. The RANGE restart, the power-on with EN high, the wake-up with leakage and the
-overload recovery are met at the three corners. The supply rejection and supply step at
-ss_cold, the vgf headroom at ss and 85 C and the peaking spread under mismatch (6.7 % fast and
-8.2 % slow at tt) are not met. Every open item stands in `signoff/pending` with its figure. The
-table below is older: it was written by `make results` from the run of dba42a7 on the schematic,
-and the crossed corners in it were run on the circuits of that commit.
+In the clean-clone CI run of commit 7825d79 on 2026-12-20, with the extracted preamplifier, the
+channel met every row of the specification that has a bench at tt, ss_cold and ff_hot, the peaking
+time under mismatch included (23.24 to 26.44 ns over ten samples at tt). The ENC was 655 e at tt
+and 741 e at ff_hot, and 755.5 e at ff, 1.62 V, 85 C in the crossing run. The RANGE restart, the
+power-on with EN high, the wake-up with leakage, the peaking time after a wake-up and the
+fast-range overload are met at the three corners. Not met are the supply rejection and step at
+ss_cold (and the step at ff_hot), the vgf headroom at ss and 85 C, the peaking spread under
+mismatch (4.0 % fast and 6.1 % slow at tt), the slow-range overload at ff_hot (1.52 %), and the
+held Rf and Ri gates after a wake-up at ss_cold, which sit up to 99.5 mV off the servo because it
+settles after the fast-start window there. The crossed corners of records/crossings.md were run
+on the same commit; the servo margin in the slow range falls to 43.6 degrees at tt and -20 C.
+Every open item stands in `signoff/pending` with its figure. The table below was written by
+`make results` from that run.
 
 <!-- results: written by doc/results.py -->
-Figures of `signoff run` on signoff/channel.toml and signoff/preamp.toml on 2026-12-20 in a clean-clone CI run of commit dba42a7. The channel
-rows simulate the transistor-level schematic with estimated wire loads. A figure marked e comes
-from the extracted preamplifier. Other runs lists mismatch, the temperature ends and the crossed
+Figures of `signoff run` on signoff/channel.toml and signoff/preamp.toml on 2026-12-20 in a clean-clone CI run of commit 7825d79. The channel
+rows simulate the extracted preamplifier with the other blocks on their schematics, which signoff
+reports as runs on the schematic, and a figure marked e comes from a run that it reports as
+extracted. Other runs lists mismatch, the temperature ends and the crossed
 corners of records/crossings.md, which is written by its own run. Status is signoff's verdict on
 the row. Where a bench prints a figure for each range, the fast range comes first.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Other runs | Status |
 |---|---|---|---|---|---|---|---|
-| enc_fast | at most 800 | e | 667.9 | 608.3 | 754.5 | 768.4 (ff_hot_low_supply) | met on the schematic |
-| enc_fast_stretch | at most 600 | e | 667.9 |  |  | 768.4 (ff_hot_low_supply) | missed on the schematic (stretch) |
-| enc_slope | no limit | e/pF | 31.72 | 28.09 | 37 | 37.79 (ff_hot_low_supply) | measured on the schematic (stretch) |
-| peaking_fast | at least 20, at most 30 | ns | 24.64 | 27.84 | 23.04 | 28.84 (ss_hot_low_supply), 27.84 (ss_hot_low_supply temp=-20), 28.84 (ss_hot_low_supply temp=85), 24.44 (ff_hot_low_supply), 23.24 (ff_hot_low_supply temp=-20), 24.44 (ff_hot_low_supply temp=85), 25.84 (ff_cold_cap_high), 25.84 (ff_cold_cap_high temp=-20), 27.04 (ff_cold_cap_high temp=85), 23.44 (ss_cold_cap_low), 23.44 (ss_cold_cap_low temp=-20), 24.84 (ss_cold_cap_low temp=85), 24.24 (tt_cold), 24.24 (tt_cold temp=-20), 25.44 (tt_cold temp=85), 25.44 (tt_hot), 24.24 (tt_hot temp=-20), 25.44 (tt_hot temp=85) | met on the schematic |
-| peaking_fast_mismatch | at least 20, at most 30 | ns |  |  |  | 22.64 to 30.24, 10 values of mismatch samples at tt | missed on the schematic, open in signoff/pending |
-| peaking_slow | at least 60, at most 90 | ns | 75.84 | 88.84 | 66.24 | 87.64 (ss_hot_low_supply), 88.84 (ss_hot_low_supply temp=-20), 87.64 (ss_hot_low_supply temp=85), 68.64 (ff_hot_low_supply), 68.44 (ff_hot_low_supply temp=-20), 68.64 (ff_hot_low_supply temp=85), 82.04 (ff_cold_cap_high), 82.04 (ff_cold_cap_high temp=-20), 82.44 (ff_cold_cap_high temp=85), 71.04 (ss_cold_cap_low), 71.04 (ss_cold_cap_low temp=-20), 70.44 (ss_cold_cap_low temp=85), 75.64 (tt_cold), 75.64 (tt_cold temp=-20), 76.24 (tt_cold temp=85), 76.24 (tt_hot), 75.64 (tt_hot temp=-20), 76.24 (tt_hot temp=85) | met on the schematic |
-| remainder_fast | at most 25 | % | 2.382 | 2.51 | 2.216 | 2.139 (ss_hot_low_supply), 2.51 (ss_hot_low_supply temp=-20), 2.139 (ss_hot_low_supply temp=85), 2.212 (ff_hot_low_supply), 2.737 (ff_hot_low_supply temp=-20), 2.212 (ff_hot_low_supply temp=85), 2.756 (ff_cold_cap_high), 2.756 (ff_cold_cap_high temp=-20), 2.157 (ff_cold_cap_high temp=85), 2.605 (ss_cold_cap_low), 2.605 (ss_cold_cap_low temp=-20), 2.207 (ss_cold_cap_low temp=85), 2.654 (tt_cold), 2.654 (tt_cold temp=-20), 2.17 (tt_cold temp=85), 2.17 (tt_hot), 2.654 (tt_hot temp=-20), 2.17 (tt_hot temp=85) | met on the schematic |
-| remainder_fast_stretch | at most 15 | % | 2.382 | 2.51 | 2.216 | 2.139 (ss_hot_low_supply), 2.51 (ss_hot_low_supply temp=-20), 2.139 (ss_hot_low_supply temp=85), 2.212 (ff_hot_low_supply), 2.737 (ff_hot_low_supply temp=-20), 2.212 (ff_hot_low_supply temp=85), 2.756 (ff_cold_cap_high), 2.756 (ff_cold_cap_high temp=-20), 2.157 (ff_cold_cap_high temp=85), 2.605 (ss_cold_cap_low), 2.605 (ss_cold_cap_low temp=-20), 2.207 (ss_cold_cap_low temp=85), 2.654 (tt_cold), 2.654 (tt_cold temp=-20), 2.17 (tt_cold temp=85), 2.17 (tt_hot), 2.654 (tt_hot temp=-20), 2.17 (tt_hot temp=85) | met on the schematic (stretch) |
-| gain_typical | at least 22.5, at most 27.5 | mV/MIP | 24.21 |  |  | 20.71 (ss_hot_low_supply), 21.36 (ss_hot_low_supply temp=-20), 20.71 (ss_hot_low_supply temp=85), 26.73 (ff_hot_low_supply), 27.82 (ff_hot_low_supply temp=-20), 26.73 (ff_hot_low_supply temp=85), 21.66 (ff_cold_cap_high), 21.66 (ff_cold_cap_high temp=-20), 21.08 (ff_cold_cap_high temp=85), 27.85 (ss_cold_cap_low), 27.85 (ss_cold_cap_low temp=-20), 26.9 (ss_cold_cap_low temp=85), 24.52 (tt_cold), 24.52 (tt_cold temp=-20), 23.82 (tt_cold temp=85), 23.82 (tt_hot), 24.52 (tt_hot temp=-20), 23.82 (tt_hot temp=85) | met on the schematic |
-| gain | at least 20, at most 30 | mV/MIP | 24.21 | 21.36 | 27.46 | 20.71 (ss_hot_low_supply), 21.36 (ss_hot_low_supply temp=-20), 20.71 (ss_hot_low_supply temp=85), 26.73 (ff_hot_low_supply), 27.82 (ff_hot_low_supply temp=-20), 26.73 (ff_hot_low_supply temp=85), 21.66 (ff_cold_cap_high), 21.66 (ff_cold_cap_high temp=-20), 21.08 (ff_cold_cap_high temp=85), 27.85 (ss_cold_cap_low), 27.85 (ss_cold_cap_low temp=-20), 26.9 (ss_cold_cap_low temp=85), 24.52 (tt_cold), 24.52 (tt_cold temp=-20), 23.82 (tt_cold temp=85), 23.82 (tt_hot), 24.52 (tt_hot temp=-20), 23.82 (tt_hot temp=85) | met on the schematic |
-| linearity_fast | at most 5 | % | 0.5203 | 0.6283 | 0.5719 |  | met on the schematic |
-| linearity_slow | at most 5 | % | 3.156 | 4.737 | 1.293 |  | met on the schematic |
-| baseline_level | no limit | mV | 684.2 | 630.8 | 747.7 | 689.8 (ss_hot_low_supply), 722.4 (ff_hot_low_supply), 687.8 (ff_cold_cap_high), 630.5 (ss_cold_cap_low), 658.8 (tt_cold), 718.6 (tt_hot) | measured on the schematic (stretch) |
-| baseline_offset | no limit | mV |  |  |  | 9.849 (tt, sigma of 20 samples) | measured on the schematic (stretch) |
-| wakeup_fast | at most 3 | % | 0.2752 | 0.1707 | 0.007782 |  | met on the schematic |
-| wakeup_slow | at most 3 | % | 0.575 | 0.3527 | 0.1872 |  | met on the schematic |
-| bias_wakeup | at most 2 | us | 1.024 / 1.022 | 1.082 / 1.723 | 0.9888 / 0.9869 | 2.981 (ss_hot_low_supply), 1.105 (ss_hot_low_supply), 0.8351 (ff_hot_low_supply), 0.8347 (ff_hot_low_supply), 1.176 (ff_cold_cap_high), 1.176 (ff_cold_cap_high), 0.8811 (ss_cold_cap_low), 1.356 (ss_cold_cap_low), 1.006 (tt_cold), 1.006 (tt_cold), 1.048 (tt_hot), 1.049 (tt_hot) | met on the schematic |
-| power_active | at most 7 | mW | 5.858 |  |  |  | met on the schematic |
-| powerdown_current | at most 5 | uA |  |  | 1.145 |  | met on the schematic |
-| preamp_phase_margin | at least 45 | deg | 80.36 / 80.24 | 81.06 / 80.31 | 80.49 / 81.64 | 80.49 (ss_hot_low_supply), 80.11 (ss_hot_low_supply), 81.28 (ff_hot_low_supply), 83.4 (ff_hot_low_supply), 80.21 (ff_cold_cap_high), 79.4 (ff_cold_cap_high), 81.71 (ss_cold_cap_low), 82.24 (ss_cold_cap_low), 81 (tt_cold), 80.61 (tt_cold), 80.35 (tt_hot), 80.49 (tt_hot) | met on the schematic |
-| shaper_phase_margin | at least 45 | deg | 73.06 / 64.08 | 72.9 / 64.72 | 73.64 / 63.34 | 75.2 (ss_hot_low_supply), 65.27 (ss_hot_low_supply), 75.06 (ff_hot_low_supply), 64.45 (ff_hot_low_supply), 72.24 (ff_cold_cap_high), 64.26 (ff_cold_cap_high), 71.72 (ss_cold_cap_low), 63.12 (ss_cold_cap_low), 71.87 (tt_cold), 63.6 (tt_cold), 74.33 (tt_hot), 64.09 (tt_hot) | met on the schematic |
-| replica_phase_margin | at least 45 | deg | 74.4 / 69.64 / 79.03 / 72.87 | 78.06 / 84.24 / 81.65 / 91.73 | 76.36 / 71.72 / 80.33 / 74.5 | 111.7 (ss_hot_low_supply), 78.59 (ss_hot_low_supply), 111.8 (ss_hot_low_supply), 81.21 (ss_hot_low_supply), 78.54 (ff_hot_low_supply), 72.21 (ff_hot_low_supply), 81.96 (ff_hot_low_supply), 74.97 (ff_hot_low_supply), 69.67 (ff_cold_cap_high), 65.24 (ff_cold_cap_high), 75.46 (ff_cold_cap_high), 68.95 (ff_cold_cap_high), 75.82 (ss_cold_cap_low), 77.51 (ss_cold_cap_low), 79.62 (ss_cold_cap_low), 85.73 (ss_cold_cap_low), 68.84 (tt_cold), 64.8 (tt_cold), 74.68 (tt_cold), 68.61 (tt_cold), 79.3 (tt_hot), 73.86 (tt_hot), 82.75 (tt_hot), 76.59 (tt_hot) | met on the schematic |
+| enc_fast | at most 800 | e | 655.3 | 598.5 | 741.1 | 755.5 (ff_hot_low_supply) | met on the schematic |
+| enc_fast_stretch | at most 600 | e | 655.3 |  |  | 755.5 (ff_hot_low_supply) | missed on the schematic (stretch) |
+| enc_slope | no limit | e/pF | 30.67 | 27.24 | 35.93 | 36.73 (ff_hot_low_supply) | measured on the schematic (stretch) |
+| peaking_fast | at least 20, at most 30 | ns | 25.24 | 28.24 | 23.64 | 29.24 (ss_hot_low_supply), 28.24 (ss_hot_low_supply temp=-20), 29.24 (ss_hot_low_supply temp=85), 25.04 (ff_hot_low_supply), 23.84 (ff_hot_low_supply temp=-20), 25.04 (ff_hot_low_supply temp=85), 26.24 (ff_cold_cap_high), 26.24 (ff_cold_cap_high temp=-20), 27.84 (ff_cold_cap_high temp=85), 24.24 (ss_cold_cap_low), 24.24 (ss_cold_cap_low temp=-20), 25.64 (ss_cold_cap_low temp=85), 24.84 (tt_cold), 24.84 (tt_cold temp=-20), 26.04 (tt_cold temp=85), 26.04 (tt_hot), 24.84 (tt_hot temp=-20), 26.04 (tt_hot temp=85) | met on the schematic |
+| peaking_fast_mismatch | at least 20, at most 30 | ns |  |  |  | 23.24 to 26.44, 10 values of mismatch samples at tt | met on the schematic |
+| peaking_slow | at least 60, at most 90 | ns | 75.84 | 88.64 | 65.84 | 86.84 (ss_hot_low_supply), 88.64 (ss_hot_low_supply temp=-20), 86.84 (ss_hot_low_supply temp=85), 68.44 (ff_hot_low_supply), 68.84 (ff_hot_low_supply temp=-20), 68.44 (ff_hot_low_supply temp=85), 81.84 (ff_cold_cap_high), 81.84 (ff_cold_cap_high temp=-20), 83.84 (ff_cold_cap_high temp=85), 71.64 (ss_cold_cap_low), 71.64 (ss_cold_cap_low temp=-20), 70.44 (ss_cold_cap_low temp=85), 75.84 (tt_cold), 75.84 (tt_cold temp=-20), 76.04 (tt_cold temp=85), 76.04 (tt_hot), 75.84 (tt_hot temp=-20), 76.04 (tt_hot temp=85) | met on the schematic |
+| remainder_fast | at most 25 | % | 2.341 | 2.48 | 2.168 | 2.094 (ss_hot_low_supply), 2.48 (ss_hot_low_supply temp=-20), 2.094 (ss_hot_low_supply temp=85), 2.172 (ff_hot_low_supply), 2.713 (ff_hot_low_supply temp=-20), 2.172 (ff_hot_low_supply temp=85), 2.714 (ff_cold_cap_high), 2.714 (ff_cold_cap_high temp=-20), 2.164 (ff_cold_cap_high temp=85), 2.593 (ss_cold_cap_low), 2.593 (ss_cold_cap_low temp=-20), 2.183 (ss_cold_cap_low temp=85), 2.627 (tt_cold), 2.627 (tt_cold temp=-20), 2.127 (tt_cold temp=85), 2.127 (tt_hot), 2.627 (tt_hot temp=-20), 2.127 (tt_hot temp=85) | met on the schematic |
+| remainder_fast_stretch | at most 15 | % | 2.341 | 2.48 | 2.168 | 2.094 (ss_hot_low_supply), 2.48 (ss_hot_low_supply temp=-20), 2.094 (ss_hot_low_supply temp=85), 2.172 (ff_hot_low_supply), 2.713 (ff_hot_low_supply temp=-20), 2.172 (ff_hot_low_supply temp=85), 2.714 (ff_cold_cap_high), 2.714 (ff_cold_cap_high temp=-20), 2.164 (ff_cold_cap_high temp=85), 2.593 (ss_cold_cap_low), 2.593 (ss_cold_cap_low temp=-20), 2.183 (ss_cold_cap_low temp=85), 2.627 (tt_cold), 2.627 (tt_cold temp=-20), 2.127 (tt_cold temp=85), 2.127 (tt_hot), 2.627 (tt_hot temp=-20), 2.127 (tt_hot temp=85) | met on the schematic (stretch) |
+| gain_typical | at least 22.5, at most 27.5 | mV/MIP | 24.49 |  |  | 21.02 (ss_hot_low_supply), 21.69 (ss_hot_low_supply temp=-20), 21.02 (ss_hot_low_supply temp=85), 26.76 (ff_hot_low_supply), 27.9 (ff_hot_low_supply temp=-20), 26.76 (ff_hot_low_supply temp=85), 22.07 (ff_cold_cap_high), 22.07 (ff_cold_cap_high temp=-20), 21.53 (ff_cold_cap_high temp=85), 27.89 (ss_cold_cap_low), 27.89 (ss_cold_cap_low temp=-20), 26.92 (ss_cold_cap_low temp=85), 24.79 (tt_cold), 24.79 (tt_cold temp=-20), 24.09 (tt_cold temp=85), 24.09 (tt_hot), 24.79 (tt_hot temp=-20), 24.09 (tt_hot temp=85) | met on the schematic |
+| gain | at least 20, at most 30 | mV/MIP | 24.49 | 21.69 | 27.59 | 21.02 (ss_hot_low_supply), 21.69 (ss_hot_low_supply temp=-20), 21.02 (ss_hot_low_supply temp=85), 26.76 (ff_hot_low_supply), 27.9 (ff_hot_low_supply temp=-20), 26.76 (ff_hot_low_supply temp=85), 22.07 (ff_cold_cap_high), 22.07 (ff_cold_cap_high temp=-20), 21.53 (ff_cold_cap_high temp=85), 27.89 (ss_cold_cap_low), 27.89 (ss_cold_cap_low temp=-20), 26.92 (ss_cold_cap_low temp=85), 24.79 (tt_cold), 24.79 (tt_cold temp=-20), 24.09 (tt_cold temp=85), 24.09 (tt_hot), 24.79 (tt_hot temp=-20), 24.09 (tt_hot temp=85) | met on the schematic |
+| linearity_fast | at most 5 | % | 0.8375 | 0.785 | 1.032 |  | met on the schematic |
+| linearity_slow | at most 5 | % | 1.114 | 2.702 | 2.566 |  | met on the schematic |
+| baseline_level | no limit | mV | 683.1 | 633.8 | 742.5 | 690.2 (ss_hot_low_supply), 719.9 (ff_hot_low_supply), 685.7 (ff_cold_cap_high), 633.6 (ss_cold_cap_low), 658.8 (tt_cold), 716 (tt_hot) | measured on the schematic (stretch) |
+| baseline_offset | no limit | mV |  |  |  | 4.983 (tt, sigma of 20 samples) | measured on the schematic (stretch) |
+| wakeup_fast | at most 3 | % | 0.3044 | 0.1767 | 0.01198 |  | met on the schematic |
+| wakeup_slow | at most 3 | % | 0.2283 | 0.03821 | 0.1748 |  | met on the schematic |
+| bias_wakeup | at most 2 | us | 1.038 / 1.115 | 1.697 / 1.215 | 0.9872 / 0.9732 | 1.488 (ss_hot_low_supply), 1.224 (ss_hot_low_supply), 1.074 (ff_hot_low_supply), 0.9221 (ff_hot_low_supply), 1.265 (ff_cold_cap_high), 1.267 (ff_cold_cap_high), 1.594 (ss_cold_cap_low), 1.083 (ss_cold_cap_low), 1.097 (tt_cold), 1.192 (tt_cold), 1.136 (tt_hot), 1.046 (tt_hot) | met on the schematic |
+| power_active | at most 7 | mW | 6.055 |  |  |  | met on the schematic |
+| powerdown_current | at most 5 | uA |  |  | 1.222 |  | met on the schematic |
+| preamp_phase_margin | at least 45 | deg | 79.94 / 81.56 | 80.87 / 81.49 | 79.26 / 83.03 | 80.25 (ss_hot_low_supply), 81.59 (ss_hot_low_supply), 79.66 (ff_hot_low_supply), 84.88 (ff_hot_low_supply), 80.3 (ff_cold_cap_high), 80.62 (ff_cold_cap_high), 80.77 (ss_cold_cap_low), 83.45 (ss_cold_cap_low), 80.7 (tt_cold), 81.82 (tt_cold), 79.69 (tt_hot), 81.93 (tt_hot) | met on the schematic |
+| shaper_phase_margin | at least 45 | deg | 73.18 / 64.1 | 73.24 / 64.8 | 73.55 / 63.29 | 75.42 (ss_hot_low_supply), 65.3 (ss_hot_low_supply), 75.18 (ff_hot_low_supply), 64.48 (ff_hot_low_supply), 72.18 (ff_cold_cap_high), 64.25 (ff_cold_cap_high), 72.14 (ss_cold_cap_low), 63.2 (ss_cold_cap_low), 72.05 (tt_cold), 63.64 (tt_cold), 74.36 (tt_hot), 64.08 (tt_hot) | met on the schematic |
+| replica_phase_margin | at least 45 | deg | 60.78 / 50.78 / 70.78 / 59.77 | 68.48 / 56.64 / 76.25 / 66.88 | 66 / 55.53 / 72.94 / 62.95 | 109.1 (ss_hot_low_supply), 62.6 (ss_hot_low_supply), 109.3 (ss_hot_low_supply), 70.41 (ss_hot_low_supply), 70.73 (ff_hot_low_supply), 56.47 (ff_hot_low_supply), 76.6 (ff_hot_low_supply), 63.72 (ff_hot_low_supply), 52.74 (ff_cold_cap_high), 44.61 (ff_cold_cap_high), 65.02 (ff_cold_cap_high), 54.39 (ff_cold_cap_high), 65.58 (ss_cold_cap_low), 51.26 (ss_cold_cap_low), 73.58 (ss_cold_cap_low), 61.46 (ss_cold_cap_low), 52.7 (tt_cold), 43.64 (tt_cold), 64.83 (tt_cold), 53.34 (tt_cold), 69.18 (tt_hot), 57.8 (tt_hot), 76.05 (tt_hot), 65.69 (tt_hot) | met on the schematic |
 | model_agreement | at most 5 | % |  |  |  |  | not measured, open in signoff/pending |
-| peaking_fast_temperature | at least 20, at most 30 | ns |  |  |  | 24.24 (tt temp=-20), 25.44 (tt temp=85), 27.84 (ss_cold temp=-20), 28.84 (ss_cold temp=85), 21.84 (ff_hot temp=-20), 23.04 (ff_hot temp=85), 28.84 (ss_hot_low_supply), 27.84 (ss_hot_low_supply temp=-20), 28.84 (ss_hot_low_supply temp=85), 24.44 (ff_hot_low_supply), 23.24 (ff_hot_low_supply temp=-20), 24.44 (ff_hot_low_supply temp=85), 25.84 (ff_cold_cap_high), 25.84 (ff_cold_cap_high temp=-20), 27.04 (ff_cold_cap_high temp=85), 23.44 (ss_cold_cap_low), 23.44 (ss_cold_cap_low temp=-20), 24.84 (ss_cold_cap_low temp=85), 24.24 (tt_cold), 24.24 (tt_cold temp=-20), 25.44 (tt_cold temp=85), 25.44 (tt_hot), 24.24 (tt_hot temp=-20), 25.44 (tt_hot temp=85) | met on the schematic |
-| peaking_slow_temperature | at least 60, at most 90 | ns |  |  |  | 75.64 (tt temp=-20), 76.24 (tt temp=85), 88.84 (ss_cold temp=-20), 87.64 (ss_cold temp=85), 65.44 (ff_hot temp=-20), 66.24 (ff_hot temp=85), 87.64 (ss_hot_low_supply), 88.84 (ss_hot_low_supply temp=-20), 87.64 (ss_hot_low_supply temp=85), 68.64 (ff_hot_low_supply), 68.44 (ff_hot_low_supply temp=-20), 68.64 (ff_hot_low_supply temp=85), 82.04 (ff_cold_cap_high), 82.04 (ff_cold_cap_high temp=-20), 82.44 (ff_cold_cap_high temp=85), 71.04 (ss_cold_cap_low), 71.04 (ss_cold_cap_low temp=-20), 70.44 (ss_cold_cap_low temp=85), 75.64 (tt_cold), 75.64 (tt_cold temp=-20), 76.24 (tt_cold temp=85), 76.24 (tt_hot), 75.64 (tt_hot temp=-20), 76.24 (tt_hot temp=85) | met on the schematic |
-| vgf_headroom | at least 150 | mV |  |  |  | 344.7 (tt temp=-20), 281.5 (tt temp=85), 108.1 (ss_cold temp=-20), 24.49 (ss_cold temp=85), 584.6 (ff_hot temp=-20), 543.3 (ff_hot temp=85), 108.1 (ss_hot_low_supply temp=-20), 24.49 (ss_hot_low_supply temp=85), 241.5 (ff_hot_low_supply temp=-20), 202.2 (ff_hot_low_supply temp=85), 584.6 (ff_cold_cap_high temp=-20), 543.4 (ff_cold_cap_high temp=85), 108.1 (ss_cold_cap_low temp=-20), 24.36 (ss_cold_cap_low temp=85), 344.7 (tt_cold temp=-20), 281.5 (tt_cold temp=85), 344.7 (tt_hot temp=-20), 281.5 (tt_hot temp=85) | missed on the schematic, open in signoff/pending |
-| range_switch | at most 3 | % | 0.08866 / 0.004705 | 0.03181 / 0.0293 | 0.04479 / 0.01386 |  | met on the schematic |
-| range_switch_peaking | at most 3 | % | 1.681e-12 / 5.166e-12 | 0 / 4.604e-12 | 6.506e-13 / 3.667e-12 |  | met on the schematic |
-| range_switch_window | at least 0.8, at most 1.4 | us | 1.004 / 1.011 | 1.131 / 1.083 | 0.9545 / 0.9789 |  | met on the schematic |
-| power_on_10us | at most 3 | % | 0.02993 | 0.02868 | 0.8454 |  | met on the schematic |
-| power_on_1ms | at most 3 | % | 0.1592 | 0.0938 | 0.2523 |  | met on the schematic |
-| wakeup_fast_leakage | at most 3 | % |  |  |  | 0.2725 (tt ileak=100n), 0.2734 (tt ileak=-100n), 0.1692 (ss_cold ileak=100n), 0.1814 (ss_cold ileak=-100n), 0.009875 (ff_hot ileak=100n), 0.02823 (ff_hot ileak=-100n) | met on the schematic |
-| wakeup_slow_leakage | at most 3 | % |  |  |  | 0.9358 (tt ileak=100n), 0.3405 (tt ileak=-100n), 220.5 (ss_cold ileak=100n), 51.9 (ss_cold ileak=-100n), 0.3058 (ff_hot ileak=100n), 0.4782 (ff_hot ileak=-100n) | missed on the schematic, open in signoff/pending |
-| supply_rejection | at least 20 | dB | 30.94 / 24.66 | 18.34 / 6.961 | 25.18 / 15.61 |  | missed on the schematic, open in signoff/pending |
-| supply_step | at most 12 | mV | 10.55 / 10.58 | 10.23 / 32.25 | 22.27 / 18.15 |  | missed on the schematic, open in signoff/pending |
-| overload_gain | at most 1 | % | 0.09399 / 3.354 | 0.1811 / 0.3149 | 0.03343 / 20.92 |  | missed on the schematic, open in signoff/pending |
-| overload_peaking | at most 1 | % | 0.01517 / 1.786 | 0.01797 / 0.1954 | 0.02795 / 11.06 |  | missed on the schematic, open in signoff/pending |
-| overload_recovery | no limit | us | 9.537 / 4.776 | 10.55 / 5.023 | 8.355 / 4.723 |  | measured on the schematic (stretch) |
-| peaking_fast_sigma | at most 0.013 |  |  |  |  | 0.08934 (tt, sigma/mean of 10 samples), 0.09785 (ss_cold, sigma/mean of 10 samples) | missed on the schematic, open in signoff/pending |
-| peaking_slow_sigma | at most 0.013 |  |  |  |  | 0.1367 (tt, sigma/mean of 10 samples), 0.1464 (ss_cold, sigma/mean of 10 samples) | missed on the schematic, open in signoff/pending |
-| bias_wakeup_mismatch | at most 2 |  |  |  |  | 2.289 to 8.583, 20 values of mismatch samples at tt | missed on the schematic, open in signoff/pending |
-| preamp_phase_margin | at least 45 | deg | 80.05 / 79.36 e | 80.46 / 79.48 e | 80.55 / 80.7 e | 80.49 (ss_hot_low_supply), 80.11 (ss_hot_low_supply), 81.28 (ff_hot_low_supply), 83.4 (ff_hot_low_supply), 80.21 (ff_cold_cap_high), 79.4 (ff_cold_cap_high), 81.71 (ss_cold_cap_low), 82.24 (ss_cold_cap_low), 81 (tt_cold), 80.61 (tt_cold), 80.35 (tt_hot), 80.49 (tt_hot) | met |
+| peaking_fast_temperature | at least 20, at most 30 | ns |  |  |  | 24.84 (tt temp=-20), 26.04 (tt temp=85), 28.24 (ss_cold temp=-20), 29.24 (ss_cold temp=85), 22.44 (ff_hot temp=-20), 23.64 (ff_hot temp=85), 29.24 (ss_hot_low_supply), 28.24 (ss_hot_low_supply temp=-20), 29.24 (ss_hot_low_supply temp=85), 25.04 (ff_hot_low_supply), 23.84 (ff_hot_low_supply temp=-20), 25.04 (ff_hot_low_supply temp=85), 26.24 (ff_cold_cap_high), 26.24 (ff_cold_cap_high temp=-20), 27.84 (ff_cold_cap_high temp=85), 24.24 (ss_cold_cap_low), 24.24 (ss_cold_cap_low temp=-20), 25.64 (ss_cold_cap_low temp=85), 24.84 (tt_cold), 24.84 (tt_cold temp=-20), 26.04 (tt_cold temp=85), 26.04 (tt_hot), 24.84 (tt_hot temp=-20), 26.04 (tt_hot temp=85) | met on the schematic |
+| peaking_slow_temperature | at least 60, at most 90 | ns |  |  |  | 75.84 (tt temp=-20), 76.04 (tt temp=85), 88.64 (ss_cold temp=-20), 86.84 (ss_cold temp=85), 65.84 (ff_hot temp=-20), 65.84 (ff_hot temp=85), 86.84 (ss_hot_low_supply), 88.64 (ss_hot_low_supply temp=-20), 86.84 (ss_hot_low_supply temp=85), 68.44 (ff_hot_low_supply), 68.84 (ff_hot_low_supply temp=-20), 68.44 (ff_hot_low_supply temp=85), 81.84 (ff_cold_cap_high), 81.84 (ff_cold_cap_high temp=-20), 83.84 (ff_cold_cap_high temp=85), 71.64 (ss_cold_cap_low), 71.64 (ss_cold_cap_low temp=-20), 70.44 (ss_cold_cap_low temp=85), 75.84 (tt_cold), 75.84 (tt_cold temp=-20), 76.04 (tt_cold temp=85), 76.04 (tt_hot), 75.84 (tt_hot temp=-20), 76.04 (tt_hot temp=85) | met on the schematic |
+| vgf_headroom | at least 150 | mV |  |  |  | 343.7 (tt temp=-20), 277.1 (tt temp=85), 106.6 (ss_cold temp=-20), 18 (ss_cold temp=85), 584.3 (ff_hot temp=-20), 537 (ff_hot temp=85), 106.6 (ss_hot_low_supply temp=-20), 18 (ss_hot_low_supply temp=85), 240.4 (ff_hot_low_supply temp=-20), 194.9 (ff_hot_low_supply temp=85), 585.8 (ff_cold_cap_high temp=-20), 555.2 (ff_cold_cap_high temp=85), 105.4 (ss_cold_cap_low temp=-20), 15.67 (ss_cold_cap_low temp=85), 343.7 (tt_cold temp=-20), 277.1 (tt_cold temp=85), 343.7 (tt_hot temp=-20), 277.1 (tt_hot temp=85) | missed on the schematic, open in signoff/pending |
+| range_switch | at most 3 | % | 0.4115 / 0.06809 | 0.1689 / 0.03755 | 0.3174 / 0.01328 |  | met on the schematic |
+| range_switch_peaking | at most 3 | % | 1.586e-12 / 6.75e-12 | 0.5519 / 0 | 6.359e-13 / 7.179e-12 |  | met on the schematic |
+| range_switch_window | at least 0.8, at most 1.4 | us | 1.005 / 1.012 | 1.128 / 1.08 | 0.9574 / 0.9818 |  | met on the schematic |
+| power_on_10us | at most 3 | % | 0.03946 | 0.02981 | 0.1847 |  | met on the schematic |
+| power_on_1ms | at most 3 | % | 0.1618 | 0.0972 | 0.3231 |  | met on the schematic |
+| wakeup_fast_leakage | at most 3 | % |  |  |  | 0.2974 (tt ileak=100n), 0.356 (tt ileak=-100n), 0.2082 (ss_cold ileak=100n), 0.1736 (ss_cold ileak=-100n), 0.005312 (ff_hot ileak=100n), 0.06751 (ff_hot ileak=-100n) | met on the schematic |
+| wakeup_slow_leakage | at most 3 | % |  |  |  | 0.8202 (tt ileak=100n), 1.303 (tt ileak=-100n), 0.7068 (ss_cold ileak=100n), 1.06 (ss_cold ileak=-100n), 0.2344 (ff_hot ileak=100n), 1.465 (ff_hot ileak=-100n) | met on the schematic |
+| peaking_fast_wakeup | at least 20, at most 30 | ns |  |  |  | 25.6 (tt ileak=0), 25.1 (tt ileak=100n), 25.6 (tt ileak=-100n), 23.6 (ss_cold ileak=0), 23.1 (ss_cold ileak=100n), 23.6 (ss_cold ileak=-100n), 23.6 (ff_hot ileak=0), 23.6 (ff_hot ileak=100n), 24.1 (ff_hot ileak=-100n) | met on the schematic |
+| peaking_slow_wakeup | at least 60, at most 90 | ns |  |  |  | 73.6 (tt ileak=0), 67.1 (tt ileak=100n), 78.6 (tt ileak=-100n), 71.1 (ss_cold ileak=0), 66.1 (ss_cold ileak=100n), 75.1 (ss_cold ileak=-100n), 67.1 (ff_hot ileak=0), 61.1 (ff_hot ileak=100n), 70.6 (ff_hot ileak=-100n) | met on the schematic |
+| wakeup_fast_gate_offset | at most 3 | mV | 5.257 | 99.53 | 3.496 |  | missed on the schematic, open in signoff/pending |
+| wakeup_slow_gate_offset | at most 3 | mV | 3.924 | 24.86 | 3.228 |  | missed on the schematic, open in signoff/pending |
+| supply_rejection | at least 20 | dB | 35.38 / 27.42 | 16.73 / 6.009 | 33.57 / 25.85 |  | missed on the schematic, open in signoff/pending |
+| supply_step | at most 12 | mV | 8.881 / 8.264 | 15.65 / 32.59 | 16.83 / 11.9 |  | missed on the schematic, open in signoff/pending |
+| overload_gain | at most 1 | % | 0.08261 / 0.0006007 | 0.1524 / 0.006624 | 0.03781 / 0.102 |  | met on the schematic |
+| overload_peaking | at most 1 | % | 0.0105 / 0.04255 | 0.02001 / 0.01349 | 0.0331 / 0.06768 |  | met on the schematic |
+| overload_recovery | no limit | us | 9.446 / 4.757 | 10.44 / 4.995 | 8.126 / 4.563 |  | measured on the schematic (stretch) |
+| overload_slow_gain | at most 1 | % | 0.0464 / 0.1844 | 0.01264 / 0.06668 | 0.03761 / 1.517 |  | missed on the schematic, open in signoff/pending |
+| overload_slow_peaking | at most 1 | % | 0.02456 / 0.07653 | 0.01625 / 0.09554 | 0.03597 / 1.641 |  | missed on the schematic, open in signoff/pending |
+| overload_slow_recovery | no limit | us | 39.89 / 10.06 | 44.97 / 10.22 | 29.4 / 10.3 |  | measured on the schematic (stretch) |
+| peaking_fast_sigma | at most 0.013 |  |  |  |  | 0.04011 (tt, sigma/mean of 10 samples), 0.0397 (ss_cold, sigma/mean of 10 samples) | missed on the schematic, open in signoff/pending |
+| peaking_slow_sigma | at most 0.013 |  |  |  |  | 0.06064 (tt, sigma/mean of 10 samples), 0.0637 (ss_cold, sigma/mean of 10 samples) | missed on the schematic, open in signoff/pending |
+| bias_wakeup_mismatch | at most 2 | us |  |  |  | 0.981 to 1.131, 20 values of mismatch samples at tt | met on the schematic |
+| preamp_phase_margin | at least 45 | deg | 79.95 / 81.58 e | 80.87 / 81.5 e | 79.28 / 83.05 e | 80.25 (ss_hot_low_supply), 81.59 (ss_hot_low_supply), 79.66 (ff_hot_low_supply), 84.88 (ff_hot_low_supply), 80.3 (ff_cold_cap_high), 80.62 (ff_cold_cap_high), 80.77 (ss_cold_cap_low), 83.45 (ss_cold_cap_low), 80.7 (tt_cold), 81.82 (tt_cold), 79.69 (tt_hot), 81.93 (tt_hot) | met |
 <!-- end of results -->
 
 ## 2 Pins

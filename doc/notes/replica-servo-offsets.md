@@ -121,6 +121,7 @@ draw other values for the devices after them.
 | 2 | attempt 1, with the load mirror on 0.1 V of poly, a plain narrow output device at the level of `ndl` and a low-Vt slow-range Miller switch | 21.84 to 26.44 | 0.053 / 0.062 | 0.057 / 0.066 |
 | 2, final | attempt 2 with the two drop units 0.6 % short, extracted preamplifier core | 22.64 to 28.24 | 0.067 / 0.082 | 0.070 / 0.087 |
 | 3 | bias generator: ib_rep, the PMOS mirror and ib_pre copied from a reference of W = L = 8 um units, the other sinks from a second reference; every m= device of the bias generator and of the Rdc branch as separate instances | 23.24 to 26.44 | 0.038 / 0.059 | 0.039 / 0.062 |
+| 3, final | attempt 3 with the bench's IREF mirror enlarged (W = 80 um, L = 16 um), clean-clone CI run of 7825d79 | 23.24 to 26.44 | 0.040 / 0.061 | 0.040 / 0.064 |
 
 Attempt 1 left the load mirror as it was, and one sample reached 20.24 ns. Sizes that helped
 the offsets further were tried by hand on the bias_wakeup deck and dropped, because they slowed
@@ -154,5 +155,6 @@ two amplifiers, and the sizes that cut them slowed the servo at wake-up, as desc
 
 After attempt 3 `peaking_fast_mismatch` is met at tt (23.24 to 26.44 ns) and at ss_cold (26.04
 to 29.64 ns). Before it one sample reached 31.84 ns at ss_cold. The ff_hot samples (21.44 to
-26.04 ns) were last run before attempt 3. The sigma rows stay open at 0.038 and 0.059 at tt and
-0.039 and 0.062 at ss_cold.
+26.04 ns) were last run before attempt 3. The sigma rows stay open. In the clean-clone CI run of 7825d79
+they read 0.040 and 0.061 at tt and 0.040 and 0.064 at ss_cold, and `peaking_fast_mismatch`
+read 23.24 to 26.44 ns at tt.
