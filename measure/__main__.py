@@ -39,17 +39,18 @@ HELD_GATES = ("v(xchan.xcore.xpre.gf)", "v(xchan.xcore.xsh.gi)")
 
 def wakeup_bench(folder):
     table = read(folder / "wakeup.txt", ["time", OUTPUT, CHARGE, "v(en)", SERVO, *HELD_GATES])
+    settled = sequencing.settled_pulse(read(folder / "settled.txt", ["time", OUTPUT, CHARGE]), OUTPUT, CHARGE)
     time = table["time"]
-    edges = pulse.charge_pulses(time, table[CHARGE])
-    if len(edges) != 2:
-        raise WaveformError(f"{len(edges)} charge pulses, two expected")
-    early = pulse.measure(time, table[OUTPUT], table[CHARGE], *edges[0], until=edges[1][0])
-    late = pulse.measure(time, table[OUTPUT], table[CHARGE], *edges[1])
     enable = settle.rising_edge(time, table["v(en)"])
-    sys.stderr.write(f"first pulse {1e6 * (edges[0][0] - enable):.3f} us after enable\n")
-    offset = sequencing.gate_offset(time, [table[gate] for gate in HELD_GATES], table[SERVO], edges[1][0])
-    return {"error_pct": abs(early.peak - late.peak) / abs(late.peak) * 100,
-            "peaking_ns": late.peaking * 1e9, "gate_offset_mv": offset * 1e3}
+    found = sequencing.pulses_after(table, enable, OUTPUT, CHARGE)
+    if len(found) != 2:
+        raise WaveformError(f"{len(found)} charge pulses, two expected")
+    sys.stderr.write(f"first pulse {1e6 * (found[0].centroid - enable):.3f} us after enable\n")
+    late_start = pulse.charge_pulses(time, table[CHARGE])[1][0]
+    offset = sequencing.gate_offset(time, [table[gate] for gate in HELD_GATES], table[SERVO], late_start)
+    errors = [("error_pct", sequencing.against_settled(each, settled)[0] * 100) for each in found]
+    peakings = [("peaking_ns", each.peaking * 1e9) for each in found]
+    return errors + peakings + [("gate_offset_mv", offset * 1e3)]
 
 
 def settle_bench(folder):
@@ -127,24 +128,38 @@ def overload_bench(folder):
 
 
 def range_bench(folder):
-    errors, peakings, windows = [], [], []
-    for name in ("up", "down"):
+    errors, peaking_errors, windows, peakings = [], [], [], []
+    for name, new_range in (("up", "slow"), ("down", "fast")):
         table = read(folder / f"range_{name}.txt", ["time", OUTPUT, CHARGE, "v(range)", "v(xchan.xcore.fs)"])
+        settled = sequencing.settled_pulse(read(folder / f"settled_{new_range}.txt", ["time", OUTPUT, CHARGE]),
+                                           OUTPUT, CHARGE)
         switch = sequencing.edge(table["time"], table["v(range)"])
-        error, peaking, delay = sequencing.early_error(table, switch, OUTPUT, CHARGE)
-        sys.stderr.write(f"range {name}: first pulse {1e6 * delay:.3f} us after the edge\n")
+        found = sequencing.pulses_after(table, switch, OUTPUT, CHARGE)
+        if len(found) != 1:
+            raise WaveformError(f"{len(found)} charge pulses after the edge, one expected")
+        error, peaking = sequencing.against_settled(found[0], settled)
+        sys.stderr.write(f"range {name}: first pulse {1e6 * (found[0].centroid - switch):.3f} us after the edge\n")
         errors.append(("error_pct", error * 100))
-        peakings.append(("peaking_error_pct", peaking * 100))
+        peaking_errors.append(("peaking_error_pct", peaking * 100))
         windows.append(("window_us", sequencing.window(table["time"], table["v(xchan.xcore.fs)"], switch) * 1e6))
-    return errors + peakings + windows
+        peakings.append((f"peaking_{new_range}_ns", found[0].peaking * 1e9))
+    return errors + peaking_errors + windows + peakings
 
 
 def power_on_bench(folder):
-    table = read(folder / "power_on.txt", ["time", OUTPUT, CHARGE, "v(vdd)"])
-    ready = sequencing.supply_ready(table["time"], table["v(vdd)"])
-    error, _, delay = sequencing.early_error(table, ready, OUTPUT, CHARGE)
-    sys.stderr.write(f"first pulse {1e6 * delay:.3f} us after VDD reaches {sequencing.SUPPLY_MIN} V\n")
-    return {"error_pct": error * 100}
+    errors = []
+    for name in RANGES:
+        table = read(folder / f"power_on_{name}.txt", ["time", OUTPUT, CHARGE, "v(vdd)"])
+        settled = sequencing.settled_pulse(read(folder / f"settled_{name}.txt", ["time", OUTPUT, CHARGE]),
+                                           OUTPUT, CHARGE)
+        ready = sequencing.supply_ready(table["time"], table["v(vdd)"])
+        found = sequencing.pulses_after(table, ready, OUTPUT, CHARGE)
+        if len(found) != 1:
+            raise WaveformError(f"{len(found)} charge pulses after the supply ramp, one expected")
+        sys.stderr.write(f"{name} range: pulse {1e6 * (found[0].centroid - ready):.3f} us after VDD reaches "
+                         f"{sequencing.SUPPLY_MIN} V\n")
+        errors.append(("error_pct", sequencing.against_settled(found[0], settled)[0] * 100))
+    return errors
 
 
 def replica_loop_bench(folder):

@@ -12,6 +12,7 @@ SUPPLY_TOLERANCE = 1e-3
 MIN_SWING = 0.1
 SEARCH = 0.3e-6
 GATE_WINDOW = 100e-9
+CHARGE_TOLERANCE = 0.01
 
 
 def crossing(time, signal, level):
@@ -73,22 +74,40 @@ def window(time, signal, after):
     return float(times[falls[0] + 1] - times[rises[0] + 1])
 
 
-def early_error(table, event, output="v(out)", current="i(vcharge)"):
-    """(|early - late| / |late| of the peaks, the same of the peaking times, delay of the early
-    pulse after the event) for a table of two pulses."""
+def pulses_after(table, event, output="v(out)", current="i(vcharge)"):
+    """Every pulse of a table, the first of which must come after the event."""
     time = table["time"]
-    pulses = pulse.charge_pulses(time, table[current])
-    if len(pulses) != 2:
-        raise WaveformError(f"{len(pulses)} charge pulses, two expected")
-    if pulses[0][0] <= event:
+    edges = pulse.charge_pulses(time, table[current])
+    if edges[0][0] <= event:
         raise WaveformError("the first pulse comes before the event")
+
     # The peak is looked for within 300 ns of each pulse, four slow-range
     # peaking times, so a baseline still drifting after a supply ramp is not
     # taken for it.
-    early = pulse.measure(time, table[output], table[current], *pulses[0], until=min(pulses[1][0], pulses[0][1] + SEARCH))
-    late = pulse.measure(time, table[output], table[current], *pulses[1], until=pulses[1][1] + SEARCH)
-    return (abs(early.peak - late.peak) / abs(late.peak), abs(early.peaking - late.peaking) / late.peaking,
-            pulses[0][0] - event)
+    found = []
+    for index, (start, stop) in enumerate(edges):
+        until = stop + SEARCH
+        if index + 1 < len(edges):
+            until = min(until, edges[index + 1][0])
+        found.append(pulse.measure(time, table[output], table[current], start, stop, until=until))
+    return found
+
+
+def settled_pulse(table, output="v(out)", current="i(vcharge)"):
+    """The one pulse of the settled channel."""
+    edges = pulse.charge_pulses(table["time"], table[current])
+    if len(edges) != 1:
+        raise WaveformError(f"{len(edges)} charge pulses in the settled record, one expected")
+    start, stop = edges[0]
+    return pulse.measure(table["time"], table[output], table[current], start, stop, until=stop + SEARCH)
+
+
+def against_settled(found, settled):
+    """(|found - settled| / |settled| of the peaks, the same of the peaking times)."""
+    if abs(found.charge - settled.charge) > CHARGE_TOLERANCE * abs(settled.charge):
+        raise WaveformError("the pulse and the settled pulse carry different charges")
+    return (abs(found.peak - settled.peak) / abs(settled.peak),
+            abs(found.peaking - settled.peaking) / settled.peaking)
 
 
 def gate_offset(time, gates, servo, before):

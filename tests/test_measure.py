@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -98,17 +99,23 @@ def test_linearity_needs_both_polarities():
 # Wake-up and settling
 # ------------------------------------------------------------------------------
 
-def test_wakeup_error():
-    assert benches.wakeup_bench(CASES / "wakeup_short")["error_pct"] == pytest.approx(3.0, abs=0.05)
+def figure(figures, name):
+    return [value for key, value in figures if key == name]
 
 
-def test_wakeup_peaking_of_the_late_pulse():
+def test_wakeup_errors_of_both_pulses_against_the_settled_one():
+    errors = figure(benches.wakeup_bench(CASES / "wakeup_short"), "error_pct")
+    assert errors == pytest.approx([3.0, 1.0], abs=0.05)
+
+
+def test_wakeup_peaking_of_both_pulses():
     # the case's pulses peak one time constant, 25 ns, after their charge
-    assert benches.wakeup_bench(CASES / "wakeup_short")["peaking_ns"] == pytest.approx(25.0, abs=0.6)
+    peakings = figure(benches.wakeup_bench(CASES / "wakeup_short"), "peaking_ns")
+    assert peakings == pytest.approx([25.0, 25.0], abs=0.6)
 
 
 def test_wakeup_gate_offset_takes_the_farther_gate():
-    assert benches.wakeup_bench(CASES / "wakeup_short")["gate_offset_mv"] == pytest.approx(4.0, abs=1e-6)
+    assert figure(benches.wakeup_bench(CASES / "wakeup_short"), "gate_offset_mv") == pytest.approx([4.0], abs=1e-6)
 
 
 def test_wakeup_without_the_gates_fails(tmp_path):
@@ -116,6 +123,20 @@ def test_wakeup_without_the_gates_fails(tmp_path):
     names = ["time", "v(out)", "i(vcharge)", "v(en)"]
     rows = np.column_stack([table[name] for name in names])
     np.savetxt(tmp_path / "wakeup.txt", rows, header=" ".join(names), comments="")
+    shutil.copy(CASES / "wakeup_short" / "settled.txt", tmp_path)
+    with pytest.raises(WaveformError):
+        benches.wakeup_bench(tmp_path)
+
+
+def test_wakeup_without_the_settled_record_fails(tmp_path):
+    shutil.copy(CASES / "wakeup_short" / "wakeup.txt", tmp_path)
+    with pytest.raises(WaveformError):
+        benches.wakeup_bench(tmp_path)
+
+
+def test_wakeup_refuses_a_settled_record_of_two_pulses(tmp_path):
+    shutil.copy(CASES / "wakeup_short" / "wakeup.txt", tmp_path)
+    shutil.copy(CASES / "wakeup_short" / "wakeup.txt", tmp_path / "settled.txt")
     with pytest.raises(WaveformError):
         benches.wakeup_bench(tmp_path)
 

@@ -106,37 +106,61 @@ def test_window_that_never_opens_has_no_length():
 
 
 # ------------------------------------------------------------------------------
-# Early pulse against the settled one
+# Pulses against the settled channel
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("early, late, expected", [(24.25e-3, 25e-3, 3.0), (25e-3, 24.25e-3, 3.0928),
-                                                   (-24.25e-3, -25e-3, 3.0)])
-def test_early_error_both_orders_and_signs(early, late, expected):
-    time, output, current = two_pulses(early, late)
-    error, _, delay = sequencing.early_error({"time": time, "v(out)": output, "i(vcharge)": current}, EVENT)
+def one_pulse(amplitude, tau=TAU, at=FIRST, mips=1):
+    """A table of one CR-RC pulse at 3 us, as the settled runs write it."""
+    time = np.union1d(np.arange(0, 3.5e-6, 5e-9), np.arange(at - 0.2e-6, at + 0.45e-6, 0.2e-9))
+    current = np.where((time > at) & (time < at + 1e-9), mips * MIP_CURRENT, 0.0)
+    after = np.clip(time - at - 0.5e-9, 0, None) / tau
+    return {"time": time, "v(out)": 0.7 + amplitude * after * np.exp(1 - after), "i(vcharge)": current}
+
+
+def first_pulse(early, taus=(TAU, TAU)):
+    time, output, current = two_pulses(early, 25e-3, taus=taus)
+    return sequencing.pulses_after({"time": time, "v(out)": output, "i(vcharge)": current}, EVENT)[0]
+
+
+@pytest.mark.parametrize("early, settled, expected", [(24.25e-3, 25e-3, 3.0), (25e-3, 24.25e-3, 3.0928),
+                                                      (-24.25e-3, -25e-3, 3.0)])
+def test_amplitude_against_settled_both_orders_and_signs(early, settled, expected):
+    reference = sequencing.settled_pulse(one_pulse(settled))
+    error, _ = sequencing.against_settled(first_pulse(early), reference)
     assert error * 100 == pytest.approx(expected, rel=2e-3)
-    assert delay == pytest.approx(FIRST - EVENT, abs=1e-9)
 
 
 @pytest.mark.parametrize("taus, expected", [((75e-9, 25e-9), 200.0), ((25e-9, 75e-9), 66.667),
                                             ((25e-9, 25e-9), 0.0)])
-def test_early_peaking_error_both_orders(taus, expected):
-    time, output, current = two_pulses(25e-3, 25e-3, taus=taus)
-    _, error, _ = sequencing.early_error({"time": time, "v(out)": output, "i(vcharge)": current}, EVENT)
+def test_peaking_against_settled_both_orders(taus, expected):
+    reference = sequencing.settled_pulse(one_pulse(25e-3, tau=taus[1]))
+    _, error = sequencing.against_settled(first_pulse(25e-3, taus=(taus[0], TAU)), reference)
     assert error * 100 == pytest.approx(expected, abs=2.0)
 
 
-def test_early_error_refuses_a_pulse_before_the_event():
-    time, output, current = two_pulses(25e-3, 25e-3)
-    with pytest.raises(WaveformError):
-        sequencing.early_error({"time": time, "v(out)": output, "i(vcharge)": current}, 4e-6)
+def test_pulses_after_the_event_each_with_its_own_peak():
+    time, output, current = two_pulses(20e-3, -25e-3)
+    found = sequencing.pulses_after({"time": time, "v(out)": output, "i(vcharge)": current}, EVENT)
+    assert [each.peak for each in found] == pytest.approx([20e-3, -25e-3], rel=1e-3)
+    assert found[0].centroid == pytest.approx(FIRST + 0.5e-9, abs=0.2e-9)
 
 
-def test_early_error_refuses_one_pulse():
+def test_pulses_after_refuses_a_pulse_before_the_event():
     time, output, current = two_pulses(25e-3, 25e-3)
-    current[time > 5e-6] = 0
     with pytest.raises(WaveformError):
-        sequencing.early_error({"time": time, "v(out)": output, "i(vcharge)": current}, EVENT)
+        sequencing.pulses_after({"time": time, "v(out)": output, "i(vcharge)": current}, 4e-6)
+
+
+def test_settled_record_must_hold_one_pulse():
+    time, output, current = two_pulses(25e-3, 25e-3)
+    with pytest.raises(WaveformError):
+        sequencing.settled_pulse({"time": time, "v(out)": output, "i(vcharge)": current})
+
+
+def test_against_settled_refuses_another_charge():
+    reference = sequencing.settled_pulse(one_pulse(50e-3, mips=2))
+    with pytest.raises(WaveformError):
+        sequencing.against_settled(first_pulse(25e-3), reference)
 
 
 # ------------------------------------------------------------------------------
@@ -144,51 +168,79 @@ def test_early_error_refuses_one_pulse():
 # ------------------------------------------------------------------------------
 
 RANGE_COLUMNS = ["time", "v(out)", "i(vcharge)", "v(range)", "v(xchan.xcore.fs)"]
+SETTLED_COLUMNS = ["time", "v(out)", "i(vcharge)"]
 
 
-def range_table(path, early, rising, length):
-    time, output, current = two_pulses(early, 25e-3)
+def write_settled(path, amplitude, tau=TAU):
+    table = one_pulse(amplitude, tau)
+    write(path, SETTLED_COLUMNS, [table[name] for name in SETTLED_COLUMNS])
+
+
+def range_table(path, early, rising, length, tau=TAU):
+    table = one_pulse(early, tau)
+    time = table["time"]
     fast_start = logic_step(time, EVENT + 5e-9, True) - logic_step(time, EVENT + 5e-9 + length, True)
-    write(path, RANGE_COLUMNS, [time, output, current, logic_step(time, EVENT, rising), fast_start])
+    write(path, RANGE_COLUMNS, [time, table["v(out)"], table["i(vcharge)"], logic_step(time, EVENT, rising),
+                                fast_start])
 
 
 def test_range_bench_prints_both_directions(tmp_path):
-    range_table(tmp_path / "range_up.txt", 24.5e-3, True, 1.0e-6)
-    range_table(tmp_path / "range_down.txt", 23e-3, False, 1.3e-6)
+    range_table(tmp_path / "range_up.txt", 24.5e-3, True, 1.0e-6, tau=75e-9)
+    write_settled(tmp_path / "settled_slow.txt", 25e-3, tau=75e-9)
+    range_table(tmp_path / "range_down.txt", 23e-3, False, 1.3e-6, tau=25e-9)
+    write_settled(tmp_path / "settled_fast.txt", 25e-3, tau=30e-9)
     figures = benches.range_bench(tmp_path)
     assert [name for name, _ in figures] == ["error_pct", "error_pct", "peaking_error_pct", "peaking_error_pct",
-                                             "window_us", "window_us"]
+                                             "window_us", "window_us", "peaking_slow_ns", "peaking_fast_ns"]
     values = [value for _, value in figures]
     assert values[0] == pytest.approx(2.0, rel=2e-3)
     assert values[1] == pytest.approx(8.0, rel=2e-3)
-    assert values[2] == pytest.approx(0.0, abs=2.0)
-    assert values[3] == pytest.approx(0.0, abs=2.0)
+    assert values[2] == pytest.approx(0.0, abs=1.0)
+    assert values[3] == pytest.approx(100 * 5 / 30, abs=1.0)
     assert values[4] == pytest.approx(1.0, abs=1e-3)
     assert values[5] == pytest.approx(1.3, abs=1e-3)
+    assert values[6] == pytest.approx(75.0, abs=1.0)
+    assert values[7] == pytest.approx(25.0, abs=1.0)
 
 
-def test_range_bench_needs_both_tables(tmp_path):
+def test_range_bench_needs_every_table(tmp_path):
     range_table(tmp_path / "range_up.txt", 25e-3, True, 1.0e-6)
+    range_table(tmp_path / "range_down.txt", 25e-3, False, 1.0e-6)
+    write_settled(tmp_path / "settled_slow.txt", 25e-3)
     with pytest.raises(WaveformError):
         benches.range_bench(tmp_path)
 
 
-def test_power_on_bench(tmp_path):
-    time, output, current = two_pulses(24e-3, 25e-3)
-    vdd = np.clip(time / 1.2e-6, 0, 1) * 1.8
-    write(tmp_path / "power_on.txt", ["time", "v(out)", "i(vcharge)", "v(vdd)"], [time, output, current, vdd])
-    assert benches.power_on_bench(tmp_path)["error_pct"] == pytest.approx(4.0, rel=2e-3)
+def power_on_table(path, amplitude):
+    table = one_pulse(amplitude)
+    vdd = np.clip(table["time"] / 1.2e-6, 0, 1) * 1.8
+    write(path, ["time", "v(out)", "i(vcharge)", "v(vdd)"], [table["time"], table["v(out)"], table["i(vcharge)"], vdd])
+
+
+def test_power_on_bench_both_ranges(tmp_path):
+    power_on_table(tmp_path / "power_on_fast.txt", 24e-3)
+    power_on_table(tmp_path / "power_on_slow.txt", 26e-3)
+    write_settled(tmp_path / "settled_fast.txt", 25e-3)
+    write_settled(tmp_path / "settled_slow.txt", 20e-3)
+    figures = benches.power_on_bench(tmp_path)
+    assert [name for name, _ in figures] == ["error_pct", "error_pct"]
+    assert [value for _, value in figures] == pytest.approx([4.0, 30.0], rel=2e-3)
 
 
 def test_power_on_bench_refuses_a_garbled_table(tmp_path):
-    (tmp_path / "power_on.txt").write_text("time v(out) i(vcharge) v(vdd)\n0 0.7 0 0\n1e-9 0.7 x 0.1\n")
+    (tmp_path / "power_on_fast.txt").write_text("time v(out) i(vcharge) v(vdd)\n0 0.7 0 0\n1e-9 0.7 x 0.1\n")
+    power_on_table(tmp_path / "power_on_slow.txt", 25e-3)
+    write_settled(tmp_path / "settled_fast.txt", 25e-3)
+    write_settled(tmp_path / "settled_slow.txt", 25e-3)
     with pytest.raises(WaveformError):
         benches.power_on_bench(tmp_path)
 
 
 def test_power_on_bench_needs_the_supply_column(tmp_path):
-    time, output, current = two_pulses(25e-3, 25e-3)
-    write(tmp_path / "power_on.txt", ["time", "v(out)", "i(vcharge)"], [time, output, current])
+    table = one_pulse(25e-3)
+    for name in ("fast", "slow"):
+        write(tmp_path / f"power_on_{name}.txt", SETTLED_COLUMNS, [table[column] for column in SETTLED_COLUMNS])
+        write_settled(tmp_path / f"settled_{name}.txt", 25e-3)
     with pytest.raises(WaveformError):
         benches.power_on_bench(tmp_path)
 

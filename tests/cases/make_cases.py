@@ -72,19 +72,23 @@ def linearity_case(name, compression):
                                                       "i(vcharge)": charge_current(time, CHARGE_AT, mips)})
 
 
-def wakeup_case(name, early_share):
-    """Enable at 1 us, 1 MIP at 3 us (scaled by early_share) and at 11 us, the held
-    gates 2 mV above and 4 mV under the servo."""
+def wakeup_case(name, early_share, late_share):
+    """Enable at 1 us, 1 MIP at 3 us and at 11 us scaled by early_share and late_share,
+    the held gates 2 mV above and 4 mV under the servo, and the settled channel's 1 MIP
+    at 3 us."""
     time = time_grid(11.8e-6, fine_from=(3e-6, 11e-6))
     enable = np.interp(time, [1e-6, 1.001e-6], [0, 1.8])
     current = charge_current(time, 3e-6, 1) + charge_current(time, 11e-6, 1)
     output = (BASELINE + crrc(time, 3e-6 + 0.6e-9, early_share * GAIN)
-              + crrc(time, 11e-6 + 0.6e-9, GAIN))
+              + crrc(time, 11e-6 + 0.6e-9, late_share * GAIN))
     servo = np.full(time.size, 1.3)
     write(HERE / name / "wakeup.txt", {"time": time, "v(out)": output,
                                        "i(vcharge)": current, "v(en)": enable, "v(xchan.vgf)": servo,
                                        "v(xchan.xcore.xpre.gf)": servo + 2e-3,
                                        "v(xchan.xcore.xsh.gi)": servo - 4e-3})
+    time = time_grid(3.5e-6, fine_from=(3e-6,))
+    write(HERE / name / "settled.txt", {"time": time, "v(out)": BASELINE + crrc(time, 3e-6 + 0.6e-9, GAIN),
+                                        "i(vcharge)": charge_current(time, 3e-6, 1)})
 
 
 def settle_case(name, first, second):
@@ -132,7 +136,7 @@ if __name__ == "__main__":
     pulse_case("pulse_slow", 1, tau=75e-9)
     linearity_case("linearity_straight", 0.0)
     linearity_case("linearity_compressed", 0.2)
-    wakeup_case("wakeup_short", 0.97)
+    wakeup_case("wakeup_short", 0.97, 1.01)
     settle_case("settle_first_slow", (1.0, 200e-9), (0.5, 50e-9))
     settle_case("settle_second_slow", (0.5, 50e-9), (1.0, 200e-9))
     loop_case("loop_two_pole")
