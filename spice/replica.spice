@@ -207,6 +207,11 @@ xcc     vgfo   drive  sky130_fd_pr__cap_mim_m3_1 W=7 L=7                        
 xccs    vgfo   ccs    sky130_fd_pr__cap_mim_m3_1 W=10 L=10                                                        $ 0.2 pF, slow range
 xccsw   ccs    range  drive  vss  sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ low Vt, drive sits at 0.86 V at ss_cold
 
+* In the fast range the capacitor is shorted to vgfo. Left floating, it pulled
+* drive down by up to 0.3 V at a RANGE edge to slow, and vgf first rose towards
+* VDD. Empty, it lifts drive instead, which starts vgf down at once.
+xccspre ccs    range  vgfo   vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, passes vgfo near VDD
+
 * ------------------------------------------------------------------------------
 * Midpoint loop
 * ------------------------------------------------------------------------------
@@ -226,6 +231,14 @@ xsk2on  rbot   rangeb nsk2   vss  sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.5
 * rtop follower
 xtop    ntop   ycm    rtop   vss  sky130_fd_pr__nfet_03v3_nvt W=4 L=0.9 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ low Vgs keeps ycm under 1 V
 xtopsw  ntop   enb    vdd    vdd  sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ open in power-down, the native device leaks at Vgs = 0
+
+* At wake-up the drop pair tails rise to VDD and lift rtop and rbot up to 1.9 V
+* through the pair gates, while the midpoint amplifier drives ycm to VSS. These
+* diodes let both nodes discharge into ycm, so ycm is already raised when they
+* come down. Settled, rtop is at most 33 mV above ycm and the diodes are off.
+xtopcl  rtop   rtop   ycl    vss  sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ a few uA with 1 V across
+xbotcl  rbot   rbot   ycl    vss  sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ a few uA with 1 V across
+xyclsw  ycl    en     ycm    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ open in power-down, keeps the p-well junctions idle
 
 * midpoint amplifier
 xcma    ycm    rtop   tcm1   tcm1 sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58    $ weak inversion
