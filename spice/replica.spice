@@ -203,8 +203,10 @@ xout    vgfo   drive  vss    vss  sky130_fd_pr__nfet_01v8 W=1.9 L=4 nf=1 ad=0.55
 xcc     vgfo   drive  sky130_fd_pr__cap_mim_m3_1 W=7 L=7                                                          $ 0.1 pF Miller compensation
 
 * The slow range has about three times the loop gain of the fast one, so it
-* gets 0.2 pF more Miller capacitance. The switch resistance adds a helpful zero.
-xccs    vgfo   ccs    sky130_fd_pr__cap_mim_m3_1 W=10 L=10                                                        $ 0.2 pF, slow range
+* gets 0.2 pF more Miller capacitance. The series resistor adds a zero, which
+* took the margin at tt and -20 C with fs high from 43.6 to 50.7 degrees.
+xccs    vgfo   ccr    sky130_fd_pr__cap_mim_m3_1 W=10 L=10                                                        $ 0.2 pF, slow range
+xrcs    ccr    ccs    vss    sky130_fd_pr__res_high_po w=0.69 l=160                                              $ 74 kOhm, above 1/gm of xout, so the zero is in the left half-plane
 xccsw   ccs    range  drive  vss  sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ low Vt, drive sits at 0.86 V at ss_cold
 
 * In the fast range the capacitor is shorted to vgfo. Left floating, it pulled

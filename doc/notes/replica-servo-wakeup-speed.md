@@ -37,15 +37,16 @@ and is not the DC value. The final values below are operating points with EN hig
 
 ## 3. Changes
 
-Two additions were made to the replica.
+Three changes were made in the replica.
 
 | Devices | Change | Purpose |
 |---------|--------|---------|
 | xccspre | PMOS switch that shorts the slow-range Miller capacitor to vgfo in the fast range | At a RANGE edge to slow the empty capacitor lifts drive, which starts vgf down at once |
 | xtopcl, xbotcl, xyclsw | lvt diodes from rtop and rbot into ycm, through a switch open in power-down | The kicked nodes discharge into ycm, which is then already raised when they come down |
+| xrcs | 74 kOhm in series with the slow-range Miller capacitor | Moves its zero into the left half-plane, for the slow range with fs high at tt and -20 C |
 
-Both are off in steady state. The diodes see at most 33 mV forward (ff_hot, slow range), and
-the operating point of vgf moves by less than 2 uV at every corner and range.
+The first two are off in steady state. The diodes see at most 33 mV forward (ff_hot, slow
+range), and the operating point of vgf moves by less than 2 uV at every corner and range.
 
 ## 4. Results
 
@@ -56,36 +57,36 @@ figures are the held gates against that end value.
 
 | Corner     | Range / event | fs falls (us) | vgf settled, before (us) | vgf settled, after (us) | gf, gi before (mV) | gf, gi after (mV) |
 |------------|---------------|---------------|--------------------------|-------------------------|--------------------|-------------------|
-| tt         | fast wake-up  | 0.984         | not settled              | not settled             | +60.7, +61.8       | +9.9, +11.1       |
-| tt         | slow wake-up  | 0.984         | not settled              | not settled             | +50.2, +20.8       | +16.8, +12.8      |
-| ss_cold    | fast wake-up  | 1.047         | not settled              | not settled             | +86.4, +88.3       | +97.1, +98.1      |
-| ss_cold    | slow wake-up  | 1.047         | not settled              | not settled             | -1058.3, -303.8    | -171.8, -161.6    |
-| ff_hot     | fast wake-up  | 0.946         | not settled              | not settled             | +6.5, +8.1         | +3.9, +5.5        |
-| ff_hot     | slow wake-up  | 0.946         | not settled              | not settled             | +2.5, +4.6         | +1.7, +4.0        |
-| ff_cold_lv | fast wake-up  | 0.775         | not settled              | not settled             | +222.2, +226.0     | +184.6, +187.9    |
-| ff_cold_lv | slow wake-up  | 0.775         | not settled              | not settled             | -92.3, -136.9      | +54.5, -24.3      |
-| ss_hot_lv  | fast wake-up  | 1.063         | not settled              | not settled             | -16.4, -16.8       | -11.3, -11.8      |
-| ss_hot_lv  | slow wake-up  | 1.063         | not settled              | not settled             | +45.1, +49.1       | +48.8, +51.5      |
-| tt         | fast to slow  | 1.014         | not settled              | 0.755                   | +32.0, +33.6       | -2.4, -0.7        |
-| tt         | slow to fast  | 1.025         | not run                  | 0.594                   | not run            | -2.7, -1.4        |
-| ss_cold    | fast to slow  | 1.144         | not settled              | 0.906                   | +17.2, +18.6       | -1.2, +0.4        |
-| ss_hot_lv  | fast to slow  | 1.155         | not settled              | 0.460                   | +271.3, +273.8     | -2.1, -1.1        |
-| ss_hot_lv  | slow to fast  | 1.192         | not settled              | not settled             | -9.5, -10.0        | -9.5, -10.0       |
-| ff_hot     | fast to slow  | 0.962         | not run                  | 0.705                   | not run            | -3.4, -1.2        |
-| ff_cold_lv | fast to slow  | 0.841         | not run                  | 0.817                   | not run            | -1.9, +0.2        |
+| tt         | fast wake-up  | 0.984         | not settled              | not settled             | +60.7, +61.8       | +14.6, +15.8      |
+| tt         | slow wake-up  | 0.984         | not settled              | not settled             | +50.2, +20.8       | +8.0, +0.4        |
+| ss_cold    | fast wake-up  | 1.047         | not settled              | not settled             | +86.4, +88.3       | +95.0, +96.2      |
+| ss_cold    | slow wake-up  | 1.047         | not settled              | not settled             | -1058.3, -303.8    | -132.9, -120.2    |
+| ff_hot     | fast wake-up  | 0.946         | not settled              | not settled             | +6.5, +8.1         | +4.2, +5.8        |
+| ff_hot     | slow wake-up  | 0.946         | not settled              | 0.930                   | +2.5, +4.6         | -3.1, -0.8        |
+| ff_cold_lv | fast wake-up  | 0.775         | not settled              | not settled             | +222.2, +226.0     | +189.3, +192.6    |
+| ff_cold_lv | slow wake-up  | 0.775         | not settled              | not settled             | -92.3, -136.9      | +50.2, -27.9      |
+| ss_hot_lv  | fast wake-up  | 1.063         | not settled              | not settled             | -16.4, -16.8       | -10.2, -10.7      |
+| ss_hot_lv  | slow wake-up  | 1.063         | not settled              | not settled             | +45.1, +49.1       | +31.7, +35.0      |
+| tt         | fast to slow  | 1.014         | not settled              | 0.747                   | +32.0, +33.6       | -2.6, -0.8        |
+| tt         | slow to fast  | 1.025         | not run                  | 0.597                   | not run            | -2.7, -1.4        |
+| ss_cold    | fast to slow  | 1.144         | not settled              | 0.900                   | +17.2, +18.6       | -1.6, -0.1        |
+| ss_hot_lv  | fast to slow  | 1.155         | not settled              | 0.647                   | +271.3, +273.8     | -2.1, -1.1        |
+| ss_hot_lv  | slow to fast  | 1.192         | not settled              | not settled             | -9.5, -10.0        | -9.3, -9.8        |
+| ff_hot     | fast to slow  | 0.962         | not run                  | 0.697                   | not run            | -3.5, -1.3        |
+| ff_cold_lv | fast to slow  | 0.841         | not run                  | 0.781                   | not run            | -2.5, -0.4        |
 
 The RANGE edge from fast to slow now settles before fs falls at every corner run, and the held
-gates are within 3.4 mV of vgf, most of which is the step of the sampling switches. The edge
+gates are within 3.5 mV of vgf, most of which is the step of the sampling switches. The edge
 from slow to fast at ss_hot_lv ends on the rail of item 4 and is unchanged.
 
 `signoff sim signoff/channel.toml` on the changed replica gave the figures below. The tt_cold
-row comes from a configuration that adds that corner, and its 43.6 degrees in the slow range
-with fs high are unchanged.
+column comes from a configuration that adds that corner, where the slow range with fs high had
+43.6 degrees before. The headroom and powerdown figures equal those of the unchanged replica.
 
 | Check | tt | ss_cold | ff_hot | tt_cold |
 |-------|----|---------|--------|---------|
-| loop_replica, fast / slow with fs high (deg) | 60.8 / 50.7 | 69.3 / 56.6 | 66.0 / 55.5 | 52.7 / 43.6 |
-| loop_replica, fast / slow with fs low (deg) | 70.8 / 59.7 | 76.2 / 66.8 | 72.9 / 62.9 | 64.8 / 53.3 |
+| loop_replica, fast / slow with fs high (deg) | 60.6 / 56.4 | 68.3 / 62.7 | 65.8 / 59.2 | 52.4 / 50.7 |
+| loop_replica, fast / slow with fs low (deg) | 70.5 / 66.0 | 76.0 / 74.0 | 72.7 / 67.0 | 64.5 / 61.2 |
 | headroom at -20 / 85 C (mV) | | 106.6 / 18.0 | | |
 | powerdown (uA) | | | 1.222 | |
 
