@@ -112,7 +112,7 @@ that shows whether the fix works.
    * - 12
      - 100 nA of detector leakage at wake-up gives a 7.8 % error on the 1 MIP pulse.
      - risks the wake-up rows
-     - The shaper's reset (fsr) opens about 0.35 us after the preamplifier's.
+     - The shaper's reset (fsr) opens about 0.46 us after the preamplifier's.
      - wakeup_fast_leakage and wakeup_slow_leakage with +-100 nA, met at every corner (CI run of 7825d79)
    * - 13
      - 10 mV at 1 MHz on VDD gives 5.4 mV at OUT, and a 100 mV step moves OUT by up to 52 mV.

@@ -84,6 +84,10 @@ DIVIDER_PATTERN = ["xcgf", "xcgs", "xcgf", "xcgs", "xcgf", "xcgf", "xcgs", "xcgf
                    "xcgs", "xcgf", "xcgs", "xcgf", "xcgf", "xcgs", "xcgf", "xcgs", "xcgf"]
 DUMMIES = {INPUT_DEVICE: 2}     # end dummies on each side of the input array
 NEAR_INPUT = ("in", "gf")       # capacitors placed before the others
+# The window lines run as one group where the first of them is met, away from
+# the held Rf gate. Next to it, fsr and fsrb coupled unequally onto gf and
+# held it 5 mV low.
+WINDOW_LINES = ("fs", "fsb", "fsr", "fsrb")
 WELL_NET = "vref"
 
 
@@ -368,6 +372,10 @@ def track_order(placed):
             if net not in nets:
                 nets.append(net)
     nets = [net for net in nets if net not in (SUPPLY, GROUND)]
+    lines = [net for net in nets if net in WINDOW_LINES]
+    if lines:
+        start = nets.index(lines[0])
+        nets = [net for net in nets[:start] if net not in lines] + lines + [net for net in nets[start:] if net not in lines]
     order = []
     for net in nets:
         order += [SHIELD, net, SHIELD] if net in SHIELDED else [net]

@@ -2,7 +2,7 @@
 * preamp.spice : charge-sensitive preamplifier, folded cascode
 * ------------------------------------------------------------------------------
 
-.subckt preamp in out fb ibias vgf vref fs fsb en enb vdd vss
+.subckt preamp in out fb ibias vgf vref fs fsb fsr fsrb en enb vdd vss
 
 * ------------------------------------------------------------------------------
 * Local bias
@@ -150,11 +150,12 @@ xcgs7   gf     vss    sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3
 xcgs8   gf     vss    sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3
 
 * Rf gate precharge and hold
-* The n-wells sit at vgf so that no junction on gf is biased, and the gate holds
-* its charge between fast-start windows.
-xgfsw   vgf    fsb    gf     vgf  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ passes vgf near VDD
-xgfdm   gf     fs     gf     vgf  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ half-size dummy
-xgfdv   vgf    fs     vgf    vgf  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ takes back the kick on vgf
+* The gate follows vgf until fsr falls, 0.46 us after the reset opens, so the
+* servo has settled when it is sampled. The n-wells sit at vgf so that no
+* junction on gf is biased, and the gate holds its charge between windows.
+xgfsw   vgf    fsrb   gf     vgf  sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ wide, its release charge offsets the fsr wiring onto gf
+xgfdm   gf     fsr    gf     vgf  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ half-size dummy
+xgfdv   vgf    fsr    vgf    vgf  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ takes back the kick on vgf
 xgfhold gf     vgf    vgf    vgf  sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ off device, sets the DC level
 
 * reset switch, transmission gate for charge balance

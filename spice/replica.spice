@@ -260,7 +260,17 @@ xndlcl  ndl    enb    vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.2
 xnclcl  ncl    enb    vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ minimum switch
 xycmcl  ycm    enb    vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ minimum switch
 xnskcl  nskd   enb    vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ minimum switch
-xvgfcl  vgfo   enb    vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ minimum switch
+
+* vgf park
+* In power-down vgf is parked at the rail nearer to its final level, VDD in the
+* fast range (1.38 to 1.62 V) and VSS in the slow range (1.07 to 1.26 V). The
+* servo can pull vgf down only slowly, because the copies' drop error is capped
+* by the 58 mV reference drop, so from VSS the fast range overshot to VDD at
+* wake-up and from VDD the slow range came down too late.
+xvgfcl  vgfo   enb    vgfl   vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ minimum switch
+xvgfcls vgfl   range  vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ slow range only
+xvgfch  vgfo   en     vgfh   vdd  sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ minimum switch
+xvgfchf vgfh   range  vdd    vdd  sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ fast range only
 
 * ------------------------------------------------------------------------------
 * Branch DC

@@ -28,7 +28,8 @@ IN --+---+-[>OTA1]+-------MOS------||----------+-[>OTA2]--+--[SF]-- OUT
 ```
 
 The noise figures come from ngspice .noise on the continuous-time circuit. The Rf and Ri gates
-hold a copy of vgf sampled during the fast-start window and then follow their own terminals
+follow vgf during the fast-start window, hold the copy sampled when `fsr` falls and then follow
+their own terminals
 (Rf through a MIM divider of ten units to the output and eight to VSS, counted for the drawn
 gate node), which cancels most of the even-order error of the MOS resistors. Cf is 100 fF
 including its drawn wiring (an 88 fF MIM), with Rf made of two units in series, Ci is 1.0 pF and
@@ -136,15 +137,18 @@ the stability benches open that wire for their Tian probe.
 
 | Block   | Ports |
 |---------|-------|
-| preamp  | `in out fb ibias vgf vref fs fsb en enb vdd vss` |
+| preamp  | `in out fb ibias vgf vref fs fsb fsr fsrb en enb vdd vss` |
 | shaper  | `in out fb vref ibias vgf vgdc fs fsb fsr fsrb en enb vdd vss` |
 | buffer  | `in out ibias en enb vdd vss` |
 | biasgen | `iref en range ib_pre ib_sh ib_buf ib_rep vref fs fsb fsr fsrb en_o enb_o vdd vss` |
 | replica | `ibias range vref sense vgf vgfo vgdc fs fsb en enb vdd vss` |
 
-`fs` is the fast-start window, started by EN once the supply detector reads VDD in range and
-restarted by every RANGE edge. `fsr` releases the shaper's reset about 0.35 us after `fs`, so
-that the step of detector leakage at the preamplifier output is taken by Ci. `vref` also biases
+`fs` is the fast-start window, 1.15 us at tt, started by EN once the supply detector reads VDD
+in range and restarted by every RANGE edge. `fsr` falls about 0.46 us after `fs`. It releases the
+shaper's reset, so that the step of detector leakage at the preamplifier output is taken by Ci,
+and it samples vgf onto the Rf and Ri gates, by which time the servo has settled. In power-down
+vgf is parked at VDD in the fast range and at VSS in the slow range, the rail nearer to its
+final level. `vref` also biases
 the deep n-wells under Rf, Ri and the replica copies. `sense` is the preamplifier output, whose
 DC level the replica copies are centred on.
 

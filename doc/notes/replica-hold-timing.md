@@ -1,57 +1,65 @@
-# Replica servo: gates held before the servo has settled
+# Replica servo: gates held before the servo had settled
 
 ## 1. Failing case
 
-The Rf and Ri gates (`gf` in the preamplifier, `gi` in the shaper) are sampled from the servo
-output vgf when fs falls. The pulse benches start from the operating point, where the hold
-devices tie both gates to vgf, so they never see a sampling error. The wake-up benches compare
-the pulse 2 us after enable with the one 10 us after it, and both see the same held gates. A
-pulse after a real wake-up was not compared with the settled channel until the wake-up decks
-printed the late pulse's peaking time and the held gates against vgf.
+The Rf and Ri gates (`gf` in the preamplifier, `gi` in the shaper) are connected to the servo
+output vgf during the fast-start window and then hold their sample for the whole active period.
+They relax to vgf only through off hold devices, over milliseconds. Until 80f92b1 the wake-up
+benches started from a forced `.ic` and compared the pulse 2 us after enable with one 8 us later,
+which carried the same held-gate error, and the RANGE bench did the same after an edge.
 
-`signoff sim signoff/channel.toml wakeup_fast wakeup_slow --corner tt,ss_cold,ff_hot
---samples 0` on 3346589 (extracted preamplifier core) gave the peaking times below for the
-pulse 10 us after enable, beside the pulse benches of the last sign-off run, which start from
-the operating point.
+Commit 80f92b1 made the sequencing benches compare every pulse with the settled channel (the same
+deck with EN high and the range fixed from the operating point) and start the wake-ups from the
+power-down operating point. `signoff sim` on that tree gave the figures below.
 
-| Corner  | Fast after wake-up (ns) | pulse_fast (ns) | Slow after wake-up (ns) | pulse_slow (ns) |
-|---------|-------------------------|-----------------|-------------------------|-----------------|
-| tt      | 25.6                    | 25.24           | 72.1                    | 75.84           |
-| ss_cold | 23.1                    | 28.24           | 68.1                    | 88.84           |
-| ff_hot  | 23.6                    | 23.64           | 67.1                    | 66.04           |
+| Bench and corner | Figure | Settled |
+|------------------|--------|---------|
+| wakeup_slow, ss_cold | 3.58 % low, gates 40.6 mV off | |
+| wakeup_slow, ss_cold, +100 nA | peaking 300 ns, gf 2.0 V off | |
+| range_switch, tt, fast to slow | peaking 80.1 ns | 75.6 ns |
+| power_on_10us, ff_hot, slow range | 5.29 % | |
 
-Every figure stays inside the specification's windows, but at ss_cold the channel after a
-wake-up peaks 18 % (fast) and 23 % (slow) earlier than the sign-off figure says.
+A probe deck of the whole channel (extracted preamplifier core, EN at 1 us from the power-down
+operating point, outside the project) gave held gates between 1058 mV under and 276 mV over the
+final vgf at tt, ss_cold, ff_hot, ff at 1.62 V and -20 C, and ss at 1.62 V and 85 C.
 
 ## 2. Cause
 
-The `wakeup_slow` deck at ss_cold was run by hand with node probes. The preamplifier output
-stays near 0 V until 0.55 us after EN, because its source gate `pbias` starts to fall only when
-the local mirror has come up (0.33 us after EN) and `icas` slews its 4 pF at 20 uA. The servo
-follows the preamplifier output through its midpoint, so it converges only after that. In the
-slow range vgf was still 73 mV above its final 1.2785 V when fs fell (1.08 us after EN), and
-the gates were held at 1.307 V and 1.309 V, 28 mV and 31 mV above it. In the fast range vgf sat
-at VDD from 0.9 to 1.3 us after EN and reached its final 1.513 V only 2 us after EN. The hold
-devices are off transistors and keep the gates there for the rest of the active period.
+The servo centres its copies on the preamplifier output, so it converges only once the
+preamplifier is up, 0.45 to 0.6 us after EN. The gates were sampled when fs fell, 0.77 to 1.06 us
+after EN, while the servo still needed 0.5 to 1 us. Four effects made it slow or wrong.
+
+1. With vgf parked at VSS in power-down, the fast range ran up to VDD at wake-up. From there the
+   servo comes back only at its small-signal rate, because the copies' drop error is capped by
+   the 58 mV reference drop.
+2. rtop and rbot were lifted to 1.9 V by the drop pair when the servo bias came up, and the
+   midpoint amplifier wound ycm down to VSS.
+3. The gate switches are PMOS. While vgf stays under about 0.8 V they do not conduct, and gf,
+   kicked below VSS by the falling preamplifier output, stayed there (ss_cold, slow range).
+4. The slow-range Miller capacitor floated in the fast range and pulled drive down at a RANGE
+   edge to slow, so vgf first rose.
 
 ## 3. Attempts
 
 | Attempt | Change | Result |
 |---------|--------|--------|
-| 1 | Gates sampled when fsr falls, 0.35 us after fs (preamplifier ports fsr and fsrb, drawn) | Hand run of `wakeup_slow` at ss_cold: gates within 1 mV of vgf and 88.6 ns after wake-up. `signoff sim` of both wake-up benches: 82 mV in the fast range at ss_cold, where vgf settles 2 us after EN, and `wakeup_slow_leakage` 1050 % at ss_cold and 282 % at tt with -100 nA. Reverted. |
+| 1 | Gates sampled when fsr falls, 0.35 us after fs | `wakeup_fast` at ss_cold still 82 mV off (vgf settled 2 us after EN), `wakeup_slow_leakage` 1050 % at ss_cold with -100 nA. Reverted. |
+| 2 | Replica only: rtop and rbot discharge into ycm, the slow-range Miller capacitor emptied in the fast range and given a 74 kOhm zero resistor (doc/notes/replica-servo-wakeup-speed.md) | Every RANGE edge settled before fs fell, within 3.5 mV. Wake-ups still 8 to 190 mV off. Kept. |
+| 3 | With attempt 2: gates sampled when fsr falls (preamplifier ports fsr and fsrb, drawn), window 1.15 us at tt instead of 1 us, fsr 0.46 us after fs instead of 0.35 us, vgf parked at the rail nearer its final level in each range, the Rf gate switch widened to 2.52 um, and the window lines routed as one group away from gf | Probe: every wake-up and RANGE edge at the five corners within 4.4 mV of the final vgf, most within 3 mV. Kept. |
 
-Attempt 1 failed on the leakage runs because Rf's gate then tracks a moving servo while the
-preamplifier is already amplifying, so the leakage drop across Rf is still moving when the
-shaper's reset opens. The sampling must end before the preamplifier reset opens, so the fix
-lies in the wake-up sequence itself: a preamplifier that comes up earlier in the window (the
-`pbias` and `icas` chain) and a servo that does not rail in the fast range while its midpoint
-comes up.
+In attempt 3 the drawn fsr and fsrb tracks first ran next to the gf shield and coupled 1.86 fF
+and 0.96 fF onto gf, which held it 5 mV low. Grouping the window lines cut that to 1.16 and
+0.56 fF, and the wider switch releases enough charge to take back the rest.
 
-## 4. Rows
+## 4. Still open
 
-The wake-up decks now print `peaking_ns` of the late pulse and `gate_offset_mv`, the larger
-distance of `gf` and `gi` from vgf over the 100 ns before it. The project rows
-`peaking_fast_wakeup` and `peaking_slow_wakeup` hold the specification's peaking windows after a
-wake-up, with and without detector leakage. The rows `wakeup_fast_gate_offset` and
-`wakeup_slow_gate_offset` ask for at most 3 mV, about 3 % of the slow-range peaking time, and
-stay open in `signoff/pending`.
+The figures of the full sign-off run are in the README and in `signoff/pending`. What is left
+comes from two causes that the sampling does not touch.
+
+- In the slow range at ss_cold, 100 nA of leakage needs about 330 mV across Rf, whose units run
+  close to weak inversion there. After the reset opens, the preamplifier output climbs for
+  microseconds, the held gate follows half of it through the divider, and the shaper output
+  drifts to the rail. The settled channel has the same leakage in equilibrium, with the gate
+  at vgf.
+- With +100 nA the input charges to 2.2 V in power-down. The servo then starts from copies
+  whose well sits above VDD, vgf stays low for the whole window and gf is kicked below VSS.

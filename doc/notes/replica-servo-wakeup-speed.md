@@ -3,7 +3,7 @@
 ## 1. Failing case
 
 The Rf and Ri gates are sampled from vgf when fs falls, 0.77 to 1.19 us after EN or a RANGE
-edge over the corners. The channel probe (`wake.py`, extracted preamplifier core, EN at 1 us
+edge over the corners. A probe deck of the whole channel, kept outside the project (extracted preamplifier core, EN at 1 us
 from the power-down operating point, or a RANGE edge at 1 us with EN high) showed vgf still
 moving at that instant in almost every case. On 0db0948 the held gates stood up to 226 mV
 above and 1058 mV below the final vgf after a wake-up, and 271 mV above it after a RANGE edge
@@ -92,16 +92,14 @@ column comes from a configuration that adds that corner, where the slow range wi
 
 ## 5. Open items
 
-The wake-up is not fixed. The remaining error comes from items 1 and 2, the midpoint loop
-recovering from the preamplifier output's own wake-up (it falls from about 1 V to 0.35 V and
-returns to 0.65 V) and the drive windup that follows. The attempts below were not kept.
+These changes fixed the RANGE edges but not the wake-up, whose remaining error came from items 1
+and 2. The attempts below were not kept as they stood.
 
 | Attempt | Change | Result |
 |---------|--------|--------|
 | 1 | PMOS pull-downs on rtop and rbot with their gates on ycm | ss_cold slow: gates -696 and -296 mV. With one switch shared by both pull-downs, the ss_cold slow run stopped at 1.28 us (timestep too small in biasgen). |
-| 2 | vgf parked at VDD in power-down in the fast range | ss_cold fast: gates +44 mV, but tt +112 mV and ff_hot +38 mV, where VDD is far above the fast-range vgf |
+| 2 | vgf parked at VDD in power-down in the fast range | ss_cold fast: gates +44 mV, but tt +112 mV and ff_hot +38 mV, with the gates still sampled when fs fell |
 
 A clamp that stops drive from winding down would have to stay more than about 0.3 V under its
-operating level, because a few nA into drive move the drop by about 1 %. Within that margin it
-recovers little of the windup. A faster wake-up needs either a preamplifier output that does
-not swing through the window or a midpoint loop whose slew does not limit the recovery.
+operating level, because a few nA into drive move the drop by about 1 %. The wake-up was then
+mended by sampling the gates later and parking vgf by range (doc/notes/replica-hold-timing.md).
