@@ -113,7 +113,7 @@ that shows whether the fix works.
      - 100 nA of detector leakage at wake-up gives a 7.8 % error on the 1 MIP pulse.
      - risks the wake-up rows
      - The shaper's reset (fsr) opens about 0.46 us after the preamplifier's.
-     - wakeup_fast_leakage and wakeup_slow_leakage with +-100 nA, met at every corner (CI run of 7825d79)
+     - wakeup_fast_leakage met at every corner; wakeup_slow_leakage, now against the settled channel, open at every corner (run of ec85c11)
    * - 13
      - 10 mV at 1 MHz on VDD gives 5.4 mV at OUT, and a 100 mV step moves OUT by up to 52 mV.
      - risks every figure on a real supply
@@ -148,9 +148,14 @@ that shows whether the fix works.
      - The servo has no stability bench; its slow-range margin may fall near 27 degrees.
      - risks bias_wakeup and the restart
      - Two-stage servo amplifier with Miller compensation, larger in the slow range.
-     - replica_phase_margin: at least 50.8 degrees in both ranges with fs high and low at tt, ss_cold and ff_hot (CI run of 7825d79); the cold crossed corners are in doc/notes/crossings.md
+     - replica_phase_margin: at least 56.2 degrees in both ranges with fs high and low at tt, ss_cold and ff_hot (run of ec85c11); the cold crossed corners are in doc/notes/crossings.md
    * - 20
      - Powered up with EN high, the window fires while VDD is still rising, and the 1 MIP pulse is 93 % low at 15 us.
      - blocks use with EN tied high
      - A supply detector (a divider of VDD against the unfiltered VREF copy) holds the timer until VDD is in range.
      - power_on_10us and power_on_1ms
+   * - 21
+     - Gates sampled before the servo settled: a wake-up pulse 3.6 % low, gates 40 mV off at ss_cold.
+     - blocks wake-up rows
+     - Sampled when fsr falls, longer window, vgf parked by range.
+     - wakeup and range_switch rows

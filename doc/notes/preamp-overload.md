@@ -80,3 +80,8 @@ for the cause of section 2 on `gf`.
 
 A well that follows `fb` only upwards (a diode from the well to vgf, so it can rise but not fall
 under vgf) is the next step.
+
+The Rf gate switch was widened from 0.84 to 2.52 um when the gates moved to sampling on fsr
+(doc/notes/replica-hold-timing.md). Its drain junction on `gf` is three times larger, and the
+sign-off run of ec85c11 gave 2.10 % gain and 2.27 % peaking change at ff_hot after -100 MIP,
+from 1.52 % and 1.64 %.
