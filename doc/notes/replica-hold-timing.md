@@ -63,3 +63,10 @@ comes from two causes that the sampling does not touch.
   at vgf.
 - With +100 nA the input charges to 2.2 V in power-down. The servo then starts from copies
   whose well sits above VDD, vgf stays low for the whole window and gf is kicked below VSS.
+- After a 10 us supply ramp to 1.98 V with EN tied high (ff_hot, slow range), the window opens
+  while the supply detector holds the timer and closes at 8.83 us, when VDD is only 1.65 V. A
+  probe of power_on_10us at ff_hot on 0db0948 showed VREF at 0.923 V at the pulse against
+  0.909 V settled, since its filter follows the end of the ramp for tens of microseconds, and
+  the held gates 5 to 7 mV above vgf. Sampling at fsr does not change that, because the supply
+  is still moving when fsr falls.
+
