@@ -13,7 +13,7 @@
 * their own wiring loads.
 
 xbias  iref en range ib_pre ib_sh ib_buf ib_rep vref fs_timer fsb_timer fsr_timer fsrb_timer en_o enb_o vdd 0 biasgen
-xrep   ib_rep range vref pre_out vgf rep_out vgdc fs fsb en_o enb_o vdd 0 replica
+xrep   ib_rep range vref pre_out vgf rep_out vgdc fsr fsrb en_o enb_o vdd 0 replica
 xpre   in pre_out pre_out ib_pre vgf vref fs fsb fsr fsrb en_o enb_o vdd 0 preamp
 xddnrf 0 vref sky130_fd_pr__model__parasitic__diode_ps2dn area=49 perim=28      $ preamp deep n-well to substrate
 xsh    pre_out sh_out sh_out vref ib_sh vgf vgdc fs fsb fsr fsrb en_o enb_o vdd 0 shaper

@@ -112,7 +112,7 @@ that shows whether the fix works.
    * - 12
      - 100 nA of detector leakage at wake-up gives a 7.8 % error on the 1 MIP pulse.
      - risks the wake-up rows
-     - The shaper's reset (fsr) opens about 0.46 us after the preamplifier's.
+     - The shaper's reset (fsr) opens about 0.66 us after the preamplifier's, and the servo midpoint follows the preamplifier output until then.
      - wakeup_fast_leakage met at every corner; wakeup_slow_leakage, now against the settled channel, open at every corner (run of ec85c11)
    * - 13
      - 10 mV at 1 MHz on VDD gives 5.4 mV at OUT, and a 100 mV step moves OUT by up to 52 mV.
@@ -132,7 +132,7 @@ that shows whether the fix works.
    * - 16
      - A copy of the input transistor as the servo midpoint adds about 2.3 mV of mismatch.
      - risks peaking_slow and the mismatch rows
-     - The midpoint is the preamplifier output through a filter of 15 us or more, bypassed while fs is high.
+     - The midpoint is the preamplifier output through a filter of 15 us or more, bypassed until fsr falls.
      - peaking_slow_sigma
    * - 17
      - A copy's well tied to a terminal shifts its threshold, and a deep n-well at VDD hangs 13 fF of junction on IN.
@@ -157,5 +157,5 @@ that shows whether the fix works.
    * - 21
      - Gates sampled before the servo settled: a wake-up pulse 3.6 % low, gates 40 mV off at ss_cold.
      - blocks wake-up rows
-     - Sampled when fsr falls, longer window, vgf parked by range.
+     - Sampled when fsr falls, vgf parked by range.
      - wakeup and range_switch rows

@@ -270,7 +270,7 @@ xrgf2   nrgf   rdlyd  vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.2
 
 * The threshold of t1 scales with VDD, which offsets the MIM spread at the
 * paired corners (low VDD with high capacitance and the reverse).
-xctmr   tcap   vss    sky130_fd_pr__cap_mim_m3_1 W=26.38 L=26.38                                                    $ 1.43 pF, 1.15 us at tt
+xctmr   tcap   vss    sky130_fd_pr__cap_mim_m3_1 W=23.55 L=23.55                                                    $ 1.14 pF, 0.92 us at tt
 xtdis   tcap   enb_o  vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ empties the capacitor in power-down
 xtsup   tcap   nok    vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ holds the timer until the supply is good
 
@@ -294,13 +294,14 @@ xfsp    fs     fsb    vdd    vdd  sky130_fd_pr__pfet_01v8 W=4 L=0.3 nf=1 ad=1.16
 * Shaper reset delay
 * ------------------------------------------------------------------------------
 
-* The shaper reset opens about 0.46 us after fs falls. By then the preamplifier
+* The shaper reset opens about 0.66 us after fs falls. By then the preamplifier
 * output has taken its step from detector leakage (I Rf), and Ci takes it
-* instead of OUT. The same edge samples the Rf and Ri gates, which gives the
-* servo the time it needs after the preamplifier comes up at ss_cold. A second
-* capacitor, held empty while fs is high, is charged from its own 1 uA copy.
+* instead of OUT. The same edge samples the Rf and Ri gates and the replica
+* midpoint, so the servo has followed the leakage step when the gates are held.
+* A second capacitor, held empty while fs is high, is charged from its own 1 uA
+* copy.
 xptmr2  rcap   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ 1 uA, as the timer
-xcrdl   rcap   vss    sky130_fd_pr__cap_mim_m3_1 W=17.46 L=17.46                                                    $ 0.61 pF, 0.46 us at tt
+xcrdl   rcap   vss    sky130_fd_pr__cap_mim_m3_1 W=21.15 L=21.15                                                    $ 0.92 pF, 0.66 us at tt
 xrdis1  rcap   fsi    vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ held empty while fs is high
 xrdis2  rcap   enb_o  vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ empties the capacitor in power-down
 

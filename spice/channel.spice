@@ -17,7 +17,7 @@
 
 .subckt channel_open in out iref en range pre_out pre_fb sh_out sh_fb rep_out vgf vdd vss
 xbias iref en range ib_pre ib_sh ib_buf ib_rep vref fs fsb fsr fsrb en_o enb_o vdd vss biasgen
-xrep  ib_rep range vref pre_out vgf rep_out vgdc fs fsb en_o enb_o vdd vss replica
+xrep  ib_rep range vref pre_out vgf rep_out vgdc fsr fsrb en_o enb_o vdd vss replica
 xpre  in pre_out pre_fb ib_pre vgf vref fs fsb fsr fsrb en_o enb_o vdd vss preamp
 xddnrf vss vref sky130_fd_pr__model__parasitic__diode_ps2dn area=49 perim=28   $ preamp deep n-well to substrate
 xsh   pre_out sh_out sh_fb vref ib_sh vgf vgdc fs fsb fsr fsrb en_o enb_o vdd vss shaper

@@ -2,7 +2,7 @@
 * replica.spice : constant-resistance servo for the MOS resistor gates
 * ------------------------------------------------------------------------------
 
-.subckt replica ibias range vref sense vgf vgfo vgdc fs fsb en enb vdd vss
+.subckt replica ibias range vref sense vgf vgfo vgdc fsr fsrb en enb vdd vss
 
 * ------------------------------------------------------------------------------
 * Range inverter
@@ -102,16 +102,18 @@ xpfol   vgfo   ibias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=108 L=2 nf=27 ad
 * Midpoint filter
 * ------------------------------------------------------------------------------
 
-* The preamp output equals IN at DC and carries every pulse, so the copies'
-* midpoint follows it through a filter of tens of microseconds. The filter is
-* bypassed while fs is high, after the preamp reset has set its output. The
-* n-wells sit at sense, so no junction on vmid is biased. With the wells at VDD
-* their leakage lifted vmid by 110 mV through the filter. The bypass uses low-Vt
-* devices because a standard pair was nearly off at ss_cold with vmid at 0.7 V.
+* The preamp output carries every pulse, so the copies' midpoint follows it
+* through a filter of tens of microseconds. The filter is bypassed until fsr
+* falls, together with the Rf and Ri gate samples. By then the preamp output
+* has taken its step from detector leakage (I Rf) after the reset opened, and
+* the servo has followed it, as in the settled channel. The n-wells sit at
+* sense, so no junction on vmid is biased. With the wells at VDD their leakage
+* lifted vmid by 110 mV through the filter. The bypass uses low-Vt devices
+* because a standard pair was nearly off at ss_cold with vmid at 0.7 V.
 xmf1    sense  vss    mf1    sense sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 3.7 to 13 MOhm over the corners
 xmf2    mf1    vss    vmid   sense sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmfbn   sense  fs     vmid   vss  sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ low Vt, on at 0.7 V with a 1.62 V gate
-xmfbp   sense  fsb    vmid   sense sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ low Vt, shortest length
+xmfbn   sense  fsr    vmid   vss  sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ low Vt, on at 0.7 V with a 1.62 V gate
+xmfbp   sense  fsrb   vmid   sense sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ low Vt, shortest length
 xcmid   vmid   vss    sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4                                                   $ 2 pF
 
 * ------------------------------------------------------------------------------

@@ -178,12 +178,14 @@ the stability benches open that wire for their Tian probe.
 | shaper  | `in out fb vref ibias vgf vgdc fs fsb fsr fsrb en enb vdd vss` |
 | buffer  | `in out ibias en enb vdd vss` |
 | biasgen | `iref en range ib_pre ib_sh ib_buf ib_rep vref fs fsb fsr fsrb en_o enb_o vdd vss` |
-| replica | `ibias range vref sense vgf vgfo vgdc fs fsb en enb vdd vss` |
+| replica | `ibias range vref sense vgf vgfo vgdc fsr fsrb en enb vdd vss` |
 
-`fs` is the fast-start window, 1.15 us at tt, started by EN once the supply detector reads VDD
-in range and restarted by every RANGE edge. `fsr` falls about 0.46 us after `fs`. It releases the
+`fs` is the fast-start window, 0.92 us at tt, started by EN once the supply detector reads VDD
+in range and restarted by every RANGE edge. `fsr` falls about 0.66 us after `fs`. It releases the
 shaper's reset, so that the step of detector leakage at the preamplifier output is taken by Ci,
-and it samples vgf onto the Rf and Ri gates, by which time the servo has settled. In power-down
+and it samples vgf onto the Rf and Ri gates and closes the bypass of the replica's midpoint
+filter. Until then the servo follows the preamplifier output through its leakage step, as it does
+in the settled channel. In power-down
 vgf is parked at VDD in the fast range and at VSS in the slow range, the rail nearer to its
 final level. `vref` also biases
 the deep n-wells under Rf, Ri and the replica copies. `sense` is the preamplifier output, whose

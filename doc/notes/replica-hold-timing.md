@@ -51,22 +51,49 @@ In attempt 3 the drawn fsr and fsrb tracks first ran next to the gf shield and c
 and 0.96 fF onto gf, which held it 5 mV low. Grouping the window lines cut that to 1.16 and
 0.56 fF, and the wider switch releases enough charge to take back the rest.
 
+Four further attempts dealt with 100 nA of detector leakage in the slow range. Against the
+settled channel the pulse 2 us after enable was 3.9 to 303 % off at tt and up to 719 % at ss_cold
+(run of ec85c11). The settled channel centres the servo copies on the preamplifier output, which
+sits I Rf away from IN, while a wake-up sampled the copies' midpoint from the reset level (IN)
+and kept it behind its 15 us filter. vgf then stayed 40 to 90 mV away from its settled value for
+the whole active period.
+
+| Attempt | Change | Result |
+|---------|--------|--------|
+| 4 | Rf and Ri gates tied to vgf through about 1 us (ideal resistors, probe deck only) | No change, because vgf itself was wrong. Not kept. |
+| 5 | Servo midpoint sensed at IN instead of the preamplifier output (probe deck) | +100 nA matched the settled channel. With -100 nA the settled operating point latched with IN at 0.28 V and the preamplifier output at 1.78 V, since vgf followed IN down and turned Rf off. Not kept. |
+| 6 | Midpoint filter bypassed until fsr falls, window 0.92 us at tt instead of 1.15 us, fsr 0.66 us after fs instead of 0.46 us, so fsr still falls about 1.6 us after EN | `signoff sim` of wakeup_slow: with 0.70 us, 1.60 % at tt and 2.65 % at ff_hot with either sign of leakage, 0.39 % at ss_cold with -100 nA, but range_switch_peaking_slow rose to 90.1 ns at ss_cold, where fsr fell 0.2 us before the pulse. With 0.62 us that row is back at 89.6 ns and ff_hot with +100 nA rises to 4.22 %. With 0.66 us: 89.6 ns, 3.62 % at ff_hot and 5.10 % at ss_cold with +100 nA, 2.16 % at ss_cold with -100 nA. Kept with 0.66 us. |
+| 7 | IN held in power-down by an NMOS switch to VSS, then by a gated NMOS diode (probe deck) | ss_cold without leakage aborted with a time step too small 0.27 us after EN, and ss_cold with +100 nA stayed 3.7 % high. Not kept. |
+
+The probe deck of attempt 4 ran without the sign-off `.spiceinit`. Without its HSPICE
+compatibility mode vgf sat 40 mV lower at tt and the settled slow range peaked at 112 ns instead
+of 75.6 ns, so that result says only that the gates follow whatever vgf the servo gives. Attempts
+5 to 7 were probed with the sign-off `.spiceinit`.
+
 ## 4. Still open
 
 The figures of the full sign-off run are in the README and in `signoff/pending`. What is left
-comes from two causes that the sampling does not touch.
+comes from causes that the sampling does not touch.
 
-- In the slow range at ss_cold, 100 nA of leakage needs about 330 mV across Rf, whose units run
-  close to weak inversion there. After the reset opens, the preamplifier output climbs for
-  microseconds, the held gate follows half of it through the divider, and the shaper output
-  drifts to the rail. The settled channel has the same leakage in equilibrium, with the gate
-  at vgf.
-- With +100 nA the input charges to 2.2 V in power-down. The servo then starts from copies
-  whose well sits above VDD, vgf stays low for the whole window and gf is kicked below VSS.
-- After a 10 us supply ramp to 1.98 V with EN tied high (ff_hot, slow range), the window opens
-  while the supply detector holds the timer and closes at 8.83 us, when VDD is only 1.65 V. A
-  probe of power_on_10us at ff_hot on 0db0948 showed VREF at 0.923 V at the pulse against
-  0.909 V settled, since its filter follows the end of the ramp for tens of microseconds, and
-  the held gates 5 to 7 mV above vgf. Sampling at fsr does not change that, because the supply
-  is still moving when fsr falls.
-
+- With +100 nA at ss_cold the input charges to 2.2 V in power-down. The servo then starts from
+  copies whose well sits above VDD, vgf stays low for the whole window and gf is kicked below
+  VSS. The preamplifier output has not reached its leakage level when fsr falls, and the pulses
+  2 us and 10 us after EN are 1.4 % and 5.1 % off the settled channel (`signoff sim` of
+  wakeup_slow at ss_cold with attempt 6). At ff_hot the same sign gives 2.0 % and 3.6 %, and the
+  held gates end 8 mV away from vgf. A later fsr would take the rest of the leakage step, but
+  it moves the shaper reset towards the pulse after a RANGE edge at ss_cold.
+- After a 10 us supply ramp to 1.98 V with EN tied high (ff_hot, slow range), the window closes
+  while VDD still rises. VREF keeps rising for a microsecond after fsr, 19 mV above its settled
+  value at the pulse, because the gate of its follower couples to VDD, and the shaper's filtered
+  reference follows it. The shaper output, reset to that reference when fsr fell, moves by about
+  six times the reference's later change and sits 38 mV under the settled baseline at the pulse
+  (probe deck with the sign-off `.spiceinit`). With the PMOS wells of the VREF filter on vstack
+  instead of VDD the follower gate still rose 15.5 mV and the figure did not change (probe deck).
+  `signoff sim` of power_on_10us at ff_hot on the tree of attempt 6 gives 5.94 %.
+- The shorter window of attempt 6 leaves the preamplifier's input cascode gate (icas) unsettled
+  at ss_cold in some mismatch samples. `signoff sim` of bias_wakeup at ss_cold gives 1.71 to
+  6.39 us over ten samples against 1.59 to 1.74 us with the 1.15 us window. At tt, where CI
+  runs the mismatch row, the figure is 1.57 to 1.68 us (limit 2 us).
+- The window after a RANGE edge is 0.89 to 0.91 us at ff_hot, and 0.72 to 0.78 us at ff,
+  1.62 V, -20 C, where range_switch_window (at least 0.8 us) is not judged. The range_switch
+  rows at that corner are met (0.66 % and 1.45 %, `signoff sim` of range_switch at ff_hot).
