@@ -159,3 +159,8 @@ that shows whether the fix works.
      - blocks wake-up rows
      - Sampled when fsr falls, vgf parked by range.
      - wakeup and range_switch rows
+   * - 22
+     - At ff, 1.62 V the shaper's output cascode enters triode at +10 MIP, and slow-range linearity reaches 6.6 %.
+     - blocks linearity at the low supply
+     - Wider top sources and cascodes, pcas raised; -20 C still open.
+     - linearity_fast_low_supply and linearity_slow_low_supply

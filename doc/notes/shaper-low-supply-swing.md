@@ -1,0 +1,111 @@
+# Shaper output swing at the low supply
+
+## 1. Failing case
+
+The shaper output rests at VREF (0.89 V at ff, 1.62 V) and swings about 0.33 V to either side at 10 MIP on the fast process. The row `linearity_slow_low_supply` runs the slow range at ff with low R and C, 1.62 V, at -20 and 85 C. Before the change (the circuits of 8beaae1 with the low-supply rows added), `signoff sim signoff/channel.toml linearity_slow --corner ff_hot` gave the figures below.
+
+| Case                   | Deviation (%) | +10 MIP peak (mV) | -10 MIP peak (mV) | Fit offset (mV) |
+|------------------------|---------------|-------------------|-------------------|-----------------|
+| ff_hot, 1.98 V, 85 C   | 3.48          | 285.3             | -290.8            | -0.83           |
+| ff, 1.62 V, -20 C      | 6.27          | 276.8             | -282.0            | -0.89           |
+| ff, 1.62 V, 85 C       | 6.64          | 272.2             | -281.9            | -1.38           |
+
+The largest deviation is at +1 MIP in both low-supply cases. The big positive peaks fall short, the fit is pulled down by about 1.4 mV at zero charge, and a 1 MIP peak of 28 mV cannot absorb that offset.
+
+## 2. Cause
+
+The probes were run on copies of the sign-off deck at ff, 1.62 V, 85 C, with the kit's compatibility mode that signoff sets. The table below gives the shaper at the +10 MIP peak (559 ns) against its rest point.
+
+| Probe                            | At rest | At the +10 MIP peak |
+|----------------------------------|---------|---------------------|
+| shaper output (V)                | 0.888   | 1.217               |
+| f2, source of xmpc2 (V)          | 1.268   | 1.328               |
+| xmpc2 source to drain (V)        | 0.379   | 0.111               |
+| xmpc2 saturation voltage (V)     | 0.164   |                     |
+| xmtop2 source to drain (V)       | 0.352   | 0.292               |
+| xmtop2 saturation voltage (V)    | 0.186   |                     |
+
+The output cascode xmpc2 runs in triode at the positive peak, and f2 rises 60 mV as it does, which also squeezes the top source. The -10 MIP peak leaves 0.55 V at the output, where the NMOS cascode keeps 0.3 V of drain voltage, so the negative swing is not limited.
+
+To separate the output stage from Ri, the same deck was run with only the shaper on a 1.98 V supply. The replica, and so vgf and the Ri gates, stayed on 1.62 V.
+
+| Figure                                 | Shaper on 1.62 V | Shaper on 1.98 V |
+|----------------------------------------|------------------|------------------|
+| shaper output, +10 / -10 MIP (mV)      | 328.6 / -342.0   | 339.4 / -344.1   |
+| pad output, +10 / -10 MIP (mV)         | 272.2 / -281.9   | 281.1 / -283.6   |
+| even part at the pad, 10 MIP (mV)      | -9.7             | -2.5             |
+| gi, lowest and highest (V)             | 1.004 / 1.176    | 1.004 / 1.176    |
+| mid at the +10 / -10 MIP peak (V)      | 0.519 / 0.656    | 0.521 / 0.656    |
+
+Ri sees the same gate and terminal voltages in both runs, while three quarters of the even part goes away with the supply of the output stage. The output stage gives way first, and Ri at the slow range's low overdrive is not the cause.
+
+## 3. Fix
+
+The output branch must hold 0.33 V above a 0.89 V rest point under 1.62 V, which leaves 0.40 V for the top source and the cascode together. Both are made wider to lower their saturation voltages, and pcas is raised to hand the top source's spare voltage to the cascode. The table below lists the devices.
+
+| Device         | Before (W / L, um) | After (W / L, um) | Reason                                                        |
+|----------------|--------------------|-------------------|---------------------------------------------------------------|
+| xmtop1, xmtop2 | 168 / 1, nf 12     | 252 / 1, nf 18    | saturation voltage 0.186 to 0.158 V at ff, 85 C               |
+| xmpd           | 15 / 1             | 22.5 / 1          | keeps the 10 uA input at 1/11.2 of the top sources            |
+| xmpn, xmpc     | 7.5 / 1            | 11.25 / 1         | keep their 5 uA copies against the wider xmpd                 |
+| xmpc1, xmpc2   | 30 / 0.35, nf 6    | 60 / 0.35, nf 12  | saturation voltage 0.164 to 0.114 V, short L kept for the folding pole |
+| xmpcd          | 1.5 / 1            | 6 / 1             | pcas up by 0.18 V, top sources about 0.1 V over saturation     |
+
+Every current is unchanged. The operating points below come from a DC run of the channel at each corner.
+
+| Corner             | Top source Vsd / Vdsat (V) before | After         | xmpc2 room at rest (V) before | After |
+|--------------------|-----------------------------------|---------------|-------------------------------|-------|
+| ff, 1.62 V, 85 C   | 0.352 / 0.186                     | 0.266 / 0.158 | 0.215                         | 0.351 |
+| ff, 1.62 V, -20 C  | 0.305 / 0.142                     | 0.237 / 0.120 | 0.323                         | 0.427 |
+| ss, 1.62 V, -20 C  | 0.267 / 0.125                     | 0.204 / 0.106 | 0.353                         | 0.447 |
+| ss, 1.62 V, 85 C   | 0.313 / 0.167                     | 0.232 / 0.142 | 0.252                         | 0.378 |
+| tt, 1.80 V, 27 C   | 0.327 / 0.154                     | 0.249 / 0.130 | 0.453                         | 0.567 |
+| ff, 1.98 V, 85 C   | 0.393 / 0.188                     | 0.299 / 0.160 | 0.537                         | 0.675 |
+
+The room is the cascode's source to drain voltage less its saturation voltage at rest.
+
+## 4. Attempts
+
+The first sweeps ran on a probe deck that lacked the kit's compatibility mode (`ngbehavior=hsa`), which signoff sets in its start-up file. That deck did not reproduce the sign-off peaks at -20 C, so its figures are only compared with each other. The table below gives the slow-range deviation at ff, 1.62 V, 85 C.
+
+| Attempt | Change                                                         | Deck        | Deviation (%) |
+|---------|----------------------------------------------------------------|-------------|---------------|
+| 1       | cascodes 60 um, xmpcd 5 um                                     | without hsa | 4.27          |
+| 2       | cascodes 60 um, xmpcd 7 um                                     | without hsa | 4.44          |
+| 3       | attempt 1 with top sources 252 um, xmpcd 8 um                  | without hsa | 4.09          |
+| 4       | attempt 1 with top sources 252 um, xmpcd 6 um (the design)     | with hsa    | 4.05          |
+
+Attempt 2 raised pcas past the point where the top source keeps its own margin, and it is described in doc/notes/shaper-pcas-limit.md.
+
+## 5. Results
+
+The table below gives the sign-off runs before the change (the circuits of 8beaae1, or the .ci/run of ec85c11 in doc/results.md, which has the same shaper) and after it. The after runs are `signoff sim signoff/channel.toml linearity_slow linearity_fast --corner ff_hot --samples 0` and `signoff sim signoff/channel.toml loop_shaper --corner tt,ss_cold,ff_hot --samples 0` with the change. pulse_fast, pulse_slow, enc, power and linearity at tt and ss_cold were run the same way afterwards and are given below the table. The loop_shaper figures are the fast range, then the slow range.
+
+| Bench          | Case               | Before                   | After                     | Limit           |
+|----------------|--------------------|--------------------------|---------------------------|-----------------|
+| linearity_slow | ff, 1.62 V, 85 C   | 6.64 % (8beaae1)         | 4.05 %                    | at most 5 %     |
+| linearity_slow | ff, 1.62 V, -20 C  | 6.27 % (8beaae1)         | 5.86 %                    | at most 5 %     |
+| linearity_slow | ff_hot             | 3.48 % (8beaae1)         | 3.65 %                    | at most 5 %     |
+| linearity_fast | ff, 1.62 V, 85 C   | not run                  | 1.76 %                    | at most 5 %     |
+| linearity_fast | ff, 1.62 V, -20 C  | not run                  | 3.42 %                    | at most 5 %     |
+| linearity_fast | ff_hot             | 1.196 % (ec85c11)        | 1.39 %                    | at most 5 %     |
+| loop_shaper    | tt                 | 73.19 / 64.05 deg (ec85c11) | 70.82 / 61.31 deg      | at least 45 deg |
+| loop_shaper    | ss_cold            | 73.24 / 64.8 deg (ec85c11)  | 70.85 / 61.87 deg      | at least 45 deg |
+| loop_shaper    | ff_hot             | 73.55 / 63.29 deg (ec85c11) | 71.15 / 60.54 deg      | at least 45 deg |
+
+The other rows were rerun with `signoff sim ... --samples 0` on the same circuits. The table below gives them with the change.
+
+| Bench          | tt                    | ss_cold               | ff_hot                 |
+|----------------|-----------------------|-----------------------|------------------------|
+| pulse_fast     | 25.24 ns, 24.40 mV    | 28.24 ns, 21.56 mV    | 23.64 ns, 27.53 mV     |
+| pulse_slow     | 75.64 ns, 25.52 mV    | 88.64 ns, 22.48 mV    | 65.84 ns, 29.01 mV     |
+| linearity_fast | 1.25 % (2.15 % at 1.62 V, -20 C) | 1.22 %     | 1.39 %                 |
+| linearity_slow | 2.04 % (3.00 % at 1.62 V, -20 C) | 1.52 %     | 3.65 %                 |
+| enc            | not run               | not run               | 741.6 e                |
+| power          | 6.04 mW               | not run               | not run                |
+
+The peaking times are within 0.2 ns of the ec85c11 run in the README, and the fast-range remainder stays under 2.9 %. Baseline offset and supply rejection were not rerun.
+
+## 6. Open case at -20 C
+
+The row is still missed at ff, 1.62 V, -20 C. A probe of that case with the change shows that the output stage no longer limits, because xmpc2 keeps 0.20 V of source to drain voltage at the +10 MIP peak against a saturation voltage of 0.078 V. The shaper output still reaches only +330.5 mV against -338.2 mV, while the preamplifier gives -154.6 and +156.7 mV. The Ri gates do not follow symmetrically. gi falls by up to 96 mV on the +10 MIP pulse and rises by up to 80 mV on the -10 MIP pulse, while mid moves by 67 mV either way. The peaking time of the slow range also runs from 81.0 ns at -10 MIP to 59.8 ns at +10 MIP. The next step is to probe the Ri overdrive and the gate coupling at this corner.
