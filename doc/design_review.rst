@@ -162,5 +162,5 @@ that shows whether the fix works.
    * - 22
      - At ff, 1.62 V the shaper's output cascode enters triode at +10 MIP, and slow-range linearity reaches 6.6 %.
      - blocks linearity at the low supply
-     - Wider top sources and cascodes, pcas raised; -20 C still open.
+     - Wider top sources and cascodes were tried and withdrawn, since with the fsr-sampled servo midpoint they raised overload_slow at tt to 2.6 %; open.
      - linearity_fast_low_supply and linearity_slow_low_supply

@@ -1,5 +1,7 @@
 # Shaper output swing at the low supply
 
+The change described below was withdrawn. Together with the replica midpoint sampled at fsr it raised the slow-range overload figure at tt from 0.18 % to 2.62 %, as section 7 gives. The shaper is the one of 8beaae1 again.
+
 ## 1. Failing case
 
 The shaper output rests at VREF (0.89 V at ff, 1.62 V) and swings about 0.33 V to either side at 10 MIP on the fast process. The row `linearity_slow_low_supply` runs the slow range at ff with low R and C, 1.62 V, at -20 and 85 C. Before the change (the circuits of 8beaae1 with the low-supply rows added), `signoff sim signoff/channel.toml linearity_slow --corner ff_hot` gave the figures below.
@@ -109,3 +111,15 @@ The peaking times are within 0.2 ns of the ec85c11 run in the README, and the fa
 ## 6. Open case at -20 C
 
 The row is still missed at ff, 1.62 V, -20 C. A probe of that case with the change shows that the output stage no longer limits, because xmpc2 keeps 0.20 V of source to drain voltage at the +10 MIP peak against a saturation voltage of 0.078 V. The shaper output still reaches only +330.5 mV against -338.2 mV, while the preamplifier gives -154.6 and +156.7 mV. The Ri gates do not follow symmetrically. gi falls by up to 96 mV on the +10 MIP pulse and rises by up to 80 mV on the -10 MIP pulse, while mid moves by 67 mV either way. The peaking time of the slow range also runs from 81.0 ns at -10 MIP to 59.8 ns at +10 MIP. The next step is to probe the Ri overdrive and the gate coupling at this corner.
+
+## 7. Withdrawn
+
+The clean-clone run of `.ci/run` on dbcf793, which holds this change on top of the replica
+midpoint sampled at fsr (074fbad), gave overload_slow_gain 2.49 and 2.62 % and
+overload_slow_peaking 3.01 and 3.02 % at tt (at most 1 %), where the ec85c11 run gave 0.18 % and
+0.07 %. `signoff sim signoff/channel.toml overload_slow --corner tt --samples 0` reproduced the
+figures on dbcf793 and gave 0.18 % and 0.07 % both on 074fbad alone and on 8beaae1 with only
+this change. A probe of dbcf793 over the first 4 us shows the servo midpoint 1.7 mV and vgf 1.5 mV low after
+the +100 MIP charge. The same probe was not run on the two single-change trees, and why the two
+changes only raise the figure together was not found in the time left, so the change was taken
+out.
