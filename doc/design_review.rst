@@ -112,7 +112,7 @@ that shows whether the fix works.
    * - 12
      - 100 nA of detector leakage at wake-up gives a 7.8 % error on the 1 MIP pulse.
      - risks the wake-up rows
-     - The shaper's reset (fsr) opens about 0.66 us after the preamplifier's, and the servo midpoint follows the preamplifier output until then.
+     - The shaper's reset (fsr) opens about 0.47 us after the preamplifier's, and the servo midpoint follows the preamplifier output until then.
      - wakeup_fast_leakage met at every corner; wakeup_slow_leakage, now against the settled channel, open at every corner (run of ec85c11)
    * - 13
      - 10 mV at 1 MHz on VDD gives 5.4 mV at OUT, and a 100 mV step moves OUT by up to 52 mV.
@@ -164,3 +164,8 @@ that shows whether the fix works.
      - blocks linearity at the low supply
      - Wider top sources and cascodes were tried and withdrawn, since with the fsr-sampled servo midpoint they raised overload_slow at tt to 2.6 %; open.
      - linearity_fast_low_supply and linearity_slow_low_supply
+   * - 23
+     - Timer thresholds at half of VDD put fsr 2.02 us after EN at ss, 1.98 V, 85 C; the 2 us pulse was 178 % off.
+     - blocks wake-up rows
+     - Both timers compare their capacitor with the unfiltered VREF copy.
+     - the ss_high_supply wake-up and range_switch rows

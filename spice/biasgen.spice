@@ -268,14 +268,29 @@ xrgf2   nrgf   rdlyd  vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.2
 * Fast-start timer
 * ------------------------------------------------------------------------------
 
-* The threshold of t1 scales with VDD, which offsets the MIM spread at the
-* paired corners (low VDD with high capacitance and the reverse).
-xctmr   tcap   vss    sky130_fd_pr__cap_mim_m3_1 W=23.55 L=23.55                                                    $ 1.14 pF, 0.92 us at tt
+* The capacitor is compared with vza, the unfiltered copy of VREF, which holds
+* 0.85 to 0.89 V over process, supply and temperature. The window therefore
+* does not follow VDD and spreads with the MIM capacitance only: fs falls 0.82
+* to 1.13 us after EN (up to 1.21 us after a RANGE edge). An inverter threshold, half of
+* VDD, made it longest with high capacitance at 1.98 V.
+xctmr   tcap   vss    sky130_fd_pr__cap_mim_m3_1 W=22.05 L=22.05                                                    $ 1 pF, fs falls 0.96 us after EN at tt
 xtdis   tcap   enb_o  vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ empties the capacitor in power-down
 xtsup   tcap   nok    vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ holds the timer until the supply is good
 
-xt1n    t1     tcap   vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ weak, slow input ramp
-xt1p    t1     tcap   vdd    vdd  sky130_fd_pr__pfet_01v8 W=1.2 L=0.5 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98        $ weak, slow input ramp
+* comparator, t1 high while tcap is below vza, as the supply detector's. Its
+* tail is off and t1 is held low until the supply is good, as an inverter's
+* output was with tcap at VDD while VDD is still low. With t1 held high instead,
+* fs and fsr rose near 0.4 V on a 1 ms supply ramp, and the channel's transient
+* ran over 7 minutes instead of 43 s. After EN fs therefore rises once the
+* detector reads the supply good, about 0.1 us later; the window's end is set by
+* tcap, which xtsup holds until then, as before.
+xt1tl   t1t    nref   t1s    vss  sky130_fd_pr__nfet_01v8_lvt W=1.6 L=8 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78      $ 1 uA, as xdtail
+xt1ts   t1s    ok     vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ tail off until the supply is good
+xt1ia   t1m    vza    t1t    vss  sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ low offset, as xdin1
+xt1ib   t1     tcap   t1t    vss  sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ low offset, as xdin2
+xt1ld   t1m    t1m    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ mirror load
+xt1lo   t1     t1m    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ mirror load
+xt1cl   t1     nok    vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ holds t1 low in power-down and until the supply is good
 xt2n    t2     t1     vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ minimum
 xt2p    t2     t1     vdd    vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26     $ minimum
 
@@ -294,19 +309,25 @@ xfsp    fs     fsb    vdd    vdd  sky130_fd_pr__pfet_01v8 W=4 L=0.3 nf=1 ad=1.16
 * Shaper reset delay
 * ------------------------------------------------------------------------------
 
-* The shaper reset opens about 0.66 us after fs falls. By then the preamplifier
-* output has taken its step from detector leakage (I Rf), and Ci takes it
-* instead of OUT. The same edge samples the Rf and Ri gates and the replica
-* midpoint, so the servo has followed the leakage step when the gates are held.
-* A second capacitor, held empty while fs is high, is charged from its own 1 uA
-* copy.
+* The shaper reset opens about 0.47 us after fs falls at tt, 1.43 us after EN
+* (1.22 to 1.67 us over process, supply and temperature, with the same vza
+* comparison as the window). The reset is then open and the Rf and Ri gates and
+* the replica midpoint are sampled at least 0.32 us before a pulse 2 us after
+* EN, and 0.23 us before one 2 us after a RANGE edge. A second capacitor, held
+* empty while fs is high, is charged from its own 1 uA copy.
 xptmr2  rcap   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ 1 uA, as the timer
-xcrdl   rcap   vss    sky130_fd_pr__cap_mim_m3_1 W=21.15 L=21.15                                                    $ 0.92 pF, 0.66 us at tt
+xcrdl   rcap   vss    sky130_fd_pr__cap_mim_m3_1 W=15.83 L=15.83                                                    $ 0.52 pF, 0.47 us at tt
 xrdis1  rcap   fsi    vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ held empty while fs is high
 xrdis2  rcap   enb_o  vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ empties the capacitor in power-down
 
-xr1n    r1     rcap   vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ as t1
-xr1p    r1     rcap   vdd    vdd  sky130_fd_pr__pfet_01v8 W=1.2 L=0.5 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98        $ as t1
+* comparator, as the timer's
+xr1tl   r1t    nref   r1s    vss  sky130_fd_pr__nfet_01v8_lvt W=1.6 L=8 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78      $ 1 uA, as xdtail
+xr1ts   r1s    ok     vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ as xt1ts
+xr1ia   r1m    vza    r1t    vss  sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ low offset, as xdin1
+xr1ib   r1     rcap   r1t    vss  sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ low offset, as xdin2
+xr1ld   r1m    r1m    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ mirror load
+xr1lo   r1     r1m    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ mirror load
+xr1cl   r1     nok    vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ as xt1cl
 xr2n    r2     r1     vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ minimum
 xr2p    r2     r1     vdd    vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26     $ minimum
 

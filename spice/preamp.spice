@@ -150,7 +150,7 @@ xcgs7   gf     vss    sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3
 xcgs8   gf     vss    sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3
 
 * Rf gate precharge and hold
-* The gate follows vgf until fsr falls, 0.66 us after the reset opens, so the
+* The gate follows vgf until fsr falls, about 0.47 us after the reset opens, so the
 * servo has settled when it is sampled. The n-wells sit at vgf so that no
 * junction on gf is biased, and the gate holds its charge between windows.
 xgfsw   vgf    fsrb   gf     vgf  sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ wide, its release charge offsets the fsr wiring onto gf

@@ -194,8 +194,11 @@ the stability benches open that wire for their Tian probe.
 | biasgen | `iref en range ib_pre ib_sh ib_buf ib_rep vref fs fsb fsr fsrb en_o enb_o vdd vss` |
 | replica | `ibias range vref sense vgf vgfo vgdc fsr fsrb en enb vdd vss` |
 
-`fs` is the fast-start window, 0.92 us at tt, started by EN once the supply detector reads VDD
-in range and restarted by every RANGE edge. `fsr` falls about 0.66 us after `fs`. It releases the
+`fs` is the fast-start window. It rises once EN is high and the supply detector reads VDD in
+range (about 0.1 us after EN), falls 0.96 us after EN at tt, and is restarted by every RANGE edge
+(0.99 us at tt). `fsr` falls about 0.47 us after `fs`. Both timers compare a capacitor with the
+unfiltered VREF copy, so they follow the MIM capacitance and not VDD: `fsr` falls 1.22 to
+1.67 us after EN over process, supply and temperature. It releases the
 shaper's reset, so that the step of detector leakage at the preamplifier output is taken by Ci,
 and it samples vgf onto the Rf and Ri gates and closes the bypass of the replica's midpoint
 filter. Until then the servo follows the preamplifier output through its leakage step, as it does
