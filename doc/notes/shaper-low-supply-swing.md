@@ -123,3 +123,21 @@ this change. A probe of dbcf793 over the first 4 us shows the servo midpoint 1.7
 the +100 MIP charge. The same probe was not run on the two single-change trees, and why the two
 changes only raise the figure together was not found in the time left, so the change was taken
 out.
+
+## 8. Cause of the overload figure with the wider branch
+
+A probe of overload_slow at tt (positive charge, the sign-off `.spiceinit`, deck taken from
+`signoff sim` with the present timers) was run with the present shaper and with the wider branch.
+With the present shaper ngspice finds the operating point by gmin stepping, and the Ri gate gi sits
+at vgf (1.1945 V) for the whole 61 us. With the wider branch gmin stepping and source stepping both
+fail, and ngspice falls back to its transient operating point, 10 us long by default. That leaves gi
+1.5 mV under vgf at t = 0, and gi then falls by about 0.1 mV/us, 6 mV by the last probe pulse at
+60 us, while vgf stays within 0.2 mV. The two probe pulses of the bench therefore differ before and
+after any overload, which is the 2.5 % figure of both signs. The same run with its transient
+operating point lengthened to 1 ms (`optran 1 1 1 100n 1m 0`, probe deck only) started with gi
+116 mV under vgf and the 1 MIP pulse at 11.2 mV against 25.4 mV: over a long active period the held
+Ri gate leaks away from vgf at this rate. Whether the same leakage holds with the present shaper,
+whose operating point only holds gi at vgf because gmin stepping solves the held node exactly,
+was not run. Neither operating point option nor reverting any one of the three size changes of the
+wider branch (top sources, cascodes, pcas diode) let gmin stepping converge (operating point runs
+only).
