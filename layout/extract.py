@@ -114,9 +114,29 @@ def main():
             joined += 1
     if any("VSUBS" in line for line in lines):
         sys.exit("the extracted netlist keeps a substrate node that is not ground")
+
+    # Magic lists the coupling capacitances in a different order and orientation
+    # from one extraction to the next, with values that differ in the fifth
+    # digit. The order of elements changes ngspice's numerics enough to move a
+    # peaking time by a sample, so each capacitor is written with its nodes in
+    # name order, its value to 1 aF, and the list sorted by node pair.
+    places = [index for index, line in enumerate(lines) if line.startswith(("C", "c"))]
+    pairs = {}
+    for index in places:
+        words = lines[index].split("$")[0].split()
+        scale = {"f": 1.0, "p": 1e3, "a": 1e-3}.get(words[3][-1:], 1e15) if len(words) == 4 else None
+        try:
+            femto = float(words[3].rstrip("fpa")) * scale
+        except (TypeError, ValueError):
+            sys.exit(f"unexpected capacitor line in the extracted netlist: {lines[index]}")
+        key = tuple(sorted(words[1:3]))
+        pairs[key] = pairs.get(key, 0.0) + femto
+    for number, (key, value) in enumerate(sorted(pairs.items())):
+        lines[places[number]] = f"C{number} {key[0]} {key[1]} {value:.3f}f"
+    lines = [line for index, line in enumerate(lines) if index not in places[len(pairs):]]
     NETLIST.write_text("\n".join(lines) + "\n")
-    devices = sum(1 for line in lines if line[:1] in "Xx")
-    capacitors = sum(1 for line in lines if line[:1] in "Cc")
+    devices = sum(1 for line in lines if line.startswith(("X", "x")))
+    capacitors = sum(1 for line in lines if line.startswith(("C", "c")))
     print(f"preamp: {devices} devices, {capacitors} capacitors, {joined} lines with a local substrate joined "
           f"to {GROUND}, {NETLIST.relative_to(ROOT)}")
 
