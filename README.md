@@ -41,47 +41,42 @@ row simulates its merged extracted netlist (`layout/extract.py`).
 
 ## 1 Results
 
-In a run of `.ci/run` in a clean clone of commit dbcf793 on 2026-12-21, with the extracted
-preamplifier, the channel met every row of the specification that has a bench at tt, ss_cold and
-ff_hot, the peaking time under mismatch included (24.04 to 26.44 ns over ten samples at tt). The
-ENC was 656 e at tt and 742 e at ff_hot.
+In a run of `.ci/run` in a clean clone of commit b9cc880 on 2026-12-21, with the extracted
+preamplifier, the channel met the noise, peaking time, gain, linearity, remainder, power and
+loop stability rows at tt, ss_cold and ff_hot, and the peaking time under mismatch (24.24 to
+26.64 ns over ten samples at tt). The ENC was 655 e at tt and 741 e at ff_hot. The channel's verdict was SIGNOFF OPEN, with every miss
+listed in `signoff/pending` and the planted fault caught; the preamplifier's was SIGNOFF PASS.
 
 Every sequencing bench compares its pulse with the settled channel, which is the same deck with
 EN high and the range fixed from the operating point. After a wake-up from the power-down
-operating point, the 1 MIP pulse 2 us after enable is within 0.86 % of the settled amplitude in
+operating point, the 1 MIP pulse 2 us after enable is within 0.87 % of the settled amplitude in
 either range at the three corners. It peaks at 23.6 to 28.1 ns in the fast range and 66.6 to
-89.6 ns in the slow range, against 23.64 to 28.24 ns and 65.84 to 88.64 ns settled. 2 us after a
-RANGE edge the pulse is within 1.51 % of the settled channel in the new range, and its peaking
-time within 1.13 %. The same wake-up and RANGE rows hold at ff, 1.62 V, -20 C and at ss,
-1.62 V, 85 C (within 1.03 %, peaking 24.1 to 29.6 ns and 69.6 to 87.6 ns). The held Rf and Ri
-gates sit within 1.8 mV of the servo 10 us after a wake-up. With EN tied high, the pulse 2 us
-after VDD reaches 1.62 V is within 2.64 % of the settled channel in both ranges at the three
-corners, for a 10 us and a 1 ms ramp, except in the slow range after the 10 us ramp at ff_hot
-(5.87 %), where the window closes while VDD still rises to 1.98 V. With 100 nA of detector
-leakage of either sign the wake-up is met in the fast range (within 0.38 %). In the slow range
-it is met at tt (1.77 %) and with -100 nA at ff_hot (0.43 %), while +100 nA gives 3.67 % at
-ff_hot and 7.91 % at ss_cold, and -100 nA gives 2.23 % at ss_cold with the pulse peaking at
-90.6 ns.
-
-dbcf793 also held a wider shaper output branch for the low supply. It was withdrawn after that
-run, because together with the fsr-sampled servo midpoint it raised the slow-range overload
-figure at tt to 2.62 % (0.18 % with either change alone). The shaper is again the one of
-ec85c11, so the circuits are those of 074fbad. The table below gives the dbcf793 figures
-throughout, and only the rows named here were rerun on the present circuits with `signoff sim`:
-overload_slow at tt 0.18 %, linearity_fast_low_supply 3.74 % and 3.89 % and
-linearity_slow_low_supply 6.27 % and 6.64 % at ff, 1.62 V, -20 and 85 C, and
-wakeup_slow_leakage with +100 nA 3.62 % at ff_hot and 5.10 % at ss_cold. No full run of
-`.ci/run` was made on the present tree.
+89.6 ns in the slow range, against 23.64 to 28.24 ns and 65.84 to 88.84 ns settled. 2 us after a
+RANGE edge the pulse is within 1.63 % of the settled channel in the new range, and its peaking
+time within 0.76 %. The same wake-up and RANGE rows hold at ff, 1.62 V, -20 C, at ss, 1.62 V,
+85 C (within 1.21 %, peaking 24.1 to 29.6 ns and 69.6 to 87.6 ns) and at ss, 1.98 V, -20 and
+85 C, where both timers used to run longest (within 1.67 %, peaking 26.1 to 27.6 ns and 84.1 to
+84.6 ns). The held Rf and Ri gates sit within 1.7 mV of the servo 10 us after a wake-up. With EN
+tied high, the pulse 2 us after VDD reaches 1.62 V is within 2.77 % of the settled channel in both
+ranges at the three corners, for a 10 us and a 1 ms ramp, except in the slow range after the
+10 us ramp at ff_hot (5.84 %), where the window closes while VDD still rises to 1.98 V. With
+100 nA of detector leakage of either sign the wake-up is met in the fast range (within 1.78 %).
+In the slow range it is not: 3.62 % at tt with -100 nA, 6.65 % at ff_hot with +100 nA and 8.99 %
+at ss_cold, with the ff_hot pulse peaking at 43.6 ns, because the shaper reset now opens 0.40 to
+0.55 us after the window so that it precedes the pulse at ss and 1.98 V
+(doc/notes/biasgen-timer-threshold.md).
 
 Not met are also the supply rejection and step at ss_cold (and the step at ff_hot), the vgf
-headroom at ss and 85 C, the peaking spread under mismatch (3.8 % fast and 5.9 % slow), the
-slow-range overload at ff_hot (2.09 %), and the slow-range linearity at ff and 1.62 V. The
-crossed corners of records/crossings.md were run on commit 7825d79 and not again. Every open
-item stands in `signoff/pending` with its figure. The table below was written by `make results`
-from the dbcf793 run.
+headroom at ss and 85 C, the peaking spread under mismatch (3.3 % fast and 5.4 % slow at tt), the
+slow-range linearity at ff and 1.62 V (6.64 %), and the slow-range overload, 2.50 to 3.23 % at tt
+and ss_cold and up to 4.72 % at ff_hot, which rose with the timers' power-up hold in this tree
+(0.18 % at tt before; the cause inside the hold is not found). The crossed corners of
+records/crossings.md were run on commit 7825d79 and not again. Every open item stands in
+`signoff/pending` with its figure. The table below was written by `make results` from the
+b9cc880 run.
 
 <!-- results: written by doc/results.py -->
-Figures of `signoff run` on signoff/channel.toml and signoff/preamp.toml on 2026-12-21 in a run of .ci/run in a clean clone of commit dbcf793. The channel
+Figures of `signoff run` on signoff/channel.toml and signoff/preamp.toml on 2026-12-21 in a run of .ci/run in a clean clone of commit b9cc880. The channel
 rows simulate the extracted preamplifier with the other blocks on their schematics, which signoff
 reports as runs on the schematic, and a figure marked e comes from a run that it reports as
 extracted. Other runs lists mismatch, the temperature ends and the crossed
@@ -90,75 +85,82 @@ the row. Where a bench prints a figure for each range, the fast range comes firs
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Other runs | Status |
 |---|---|---|---|---|---|---|---|
-| enc_fast | at most 800 | e | 655.7 | 598.8 | 741.6 | 755.5 (ff_hot_low_supply) | met on the schematic |
-| enc_fast_stretch | at most 600 | e | 655.7 |  |  | 755.5 (ff_hot_low_supply) | missed on the schematic (stretch) |
-| enc_slope | no limit | e/pF | 30.69 | 27.25 | 35.95 | 36.73 (ff_hot_low_supply) | measured on the schematic (stretch) |
+| enc_fast | at most 800 | e | 655.4 | 597.6 | 741.2 | 755.5 (ff_hot_low_supply) | met on the schematic |
+| enc_fast_stretch | at most 600 | e | 655.4 |  |  | 755.5 (ff_hot_low_supply) | missed on the schematic (stretch) |
+| enc_slope | no limit | e/pF | 31.01 | 26.53 | 35.93 | 36.73 (ff_hot_low_supply) | measured on the schematic (stretch) |
 | peaking_fast | at least 20, at most 30 | ns | 25.24 | 28.24 | 23.64 | 29.24 (ss_hot_low_supply), 28.24 (ss_hot_low_supply temp=-20), 29.24 (ss_hot_low_supply temp=85), 25.04 (ff_hot_low_supply), 23.84 (ff_hot_low_supply temp=-20), 25.04 (ff_hot_low_supply temp=85), 26.24 (ff_cold_cap_high), 26.24 (ff_cold_cap_high temp=-20), 27.84 (ff_cold_cap_high temp=85), 24.24 (ss_cold_cap_low), 24.24 (ss_cold_cap_low temp=-20), 25.64 (ss_cold_cap_low temp=85), 24.84 (tt_cold), 24.84 (tt_cold temp=-20), 26.04 (tt_cold temp=85), 26.04 (tt_hot), 24.84 (tt_hot temp=-20), 26.04 (tt_hot temp=85) | met on the schematic |
-| peaking_fast_mismatch | at least 20, at most 30 | ns |  |  |  | 24.04 to 26.44, 10 values of mismatch samples at tt | met on the schematic |
-| peaking_slow | at least 60, at most 90 | ns | 76.84 | 88.64 | 65.84 | 86.84 (ss_hot_low_supply), 88.64 (ss_hot_low_supply temp=-20), 86.84 (ss_hot_low_supply temp=85), 68.44 (ff_hot_low_supply), 68.84 (ff_hot_low_supply temp=-20), 68.44 (ff_hot_low_supply temp=85), 81.84 (ff_cold_cap_high), 81.84 (ff_cold_cap_high temp=-20), 83.84 (ff_cold_cap_high temp=85), 71.64 (ss_cold_cap_low), 71.64 (ss_cold_cap_low temp=-20), 70.44 (ss_cold_cap_low temp=85), 75.84 (tt_cold), 75.84 (tt_cold temp=-20), 76.04 (tt_cold temp=85), 76.04 (tt_hot), 75.84 (tt_hot temp=-20), 76.04 (tt_hot temp=85) | met on the schematic |
-| remainder_fast | at most 25 | % | 2.332 | 2.465 | 2.162 | 2.094 (ss_hot_low_supply), 2.48 (ss_hot_low_supply temp=-20), 2.094 (ss_hot_low_supply temp=85), 2.172 (ff_hot_low_supply), 2.713 (ff_hot_low_supply temp=-20), 2.172 (ff_hot_low_supply temp=85), 2.714 (ff_cold_cap_high), 2.714 (ff_cold_cap_high temp=-20), 2.164 (ff_cold_cap_high temp=85), 2.593 (ss_cold_cap_low), 2.593 (ss_cold_cap_low temp=-20), 2.183 (ss_cold_cap_low temp=85), 2.627 (tt_cold), 2.627 (tt_cold temp=-20), 2.127 (tt_cold temp=85), 2.127 (tt_hot), 2.627 (tt_hot temp=-20), 2.127 (tt_hot temp=85) | met on the schematic |
-| remainder_fast_stretch | at most 15 | % | 2.332 | 2.465 | 2.162 | 2.094 (ss_hot_low_supply), 2.48 (ss_hot_low_supply temp=-20), 2.094 (ss_hot_low_supply temp=85), 2.172 (ff_hot_low_supply), 2.713 (ff_hot_low_supply temp=-20), 2.172 (ff_hot_low_supply temp=85), 2.714 (ff_cold_cap_high), 2.714 (ff_cold_cap_high temp=-20), 2.164 (ff_cold_cap_high temp=85), 2.593 (ss_cold_cap_low), 2.593 (ss_cold_cap_low temp=-20), 2.183 (ss_cold_cap_low temp=85), 2.627 (tt_cold), 2.627 (tt_cold temp=-20), 2.127 (tt_cold temp=85), 2.127 (tt_hot), 2.627 (tt_hot temp=-20), 2.127 (tt_hot temp=85) | met on the schematic (stretch) |
-| gain_typical | at least 22.5, at most 27.5 | mV/MIP | 24.4 |  |  | 21.02 (ss_hot_low_supply), 21.69 (ss_hot_low_supply temp=-20), 21.02 (ss_hot_low_supply temp=85), 26.76 (ff_hot_low_supply), 27.9 (ff_hot_low_supply temp=-20), 26.76 (ff_hot_low_supply temp=85), 22.07 (ff_cold_cap_high), 22.07 (ff_cold_cap_high temp=-20), 21.53 (ff_cold_cap_high temp=85), 27.89 (ss_cold_cap_low), 27.89 (ss_cold_cap_low temp=-20), 26.92 (ss_cold_cap_low temp=85), 24.79 (tt_cold), 24.79 (tt_cold temp=-20), 24.09 (tt_cold temp=85), 24.09 (tt_hot), 24.79 (tt_hot temp=-20), 24.09 (tt_hot temp=85) | met on the schematic |
-| gain | at least 20, at most 30 | mV/MIP | 24.4 | 21.56 | 27.53 | 21.02 (ss_hot_low_supply), 21.69 (ss_hot_low_supply temp=-20), 21.02 (ss_hot_low_supply temp=85), 26.76 (ff_hot_low_supply), 27.9 (ff_hot_low_supply temp=-20), 26.76 (ff_hot_low_supply temp=85), 22.07 (ff_cold_cap_high), 22.07 (ff_cold_cap_high temp=-20), 21.53 (ff_cold_cap_high temp=85), 27.89 (ss_cold_cap_low), 27.89 (ss_cold_cap_low temp=-20), 26.92 (ss_cold_cap_low temp=85), 24.79 (tt_cold), 24.79 (tt_cold temp=-20), 24.09 (tt_cold temp=85), 24.09 (tt_hot), 24.79 (tt_hot temp=-20), 24.09 (tt_hot temp=85) | met on the schematic |
-| linearity_fast | at most 5 | % | 1.247 | 1.218 | 1.387 |  | met on the schematic |
-| linearity_slow | at most 5 | % | 1.969 | 1.516 | 3.655 |  | met on the schematic |
-| baseline_level | no limit | mV | 683 | 633.7 | 742.4 | 690.2 (ss_hot_low_supply), 719.9 (ff_hot_low_supply), 685.7 (ff_cold_cap_high), 633.6 (ss_cold_cap_low), 658.8 (tt_cold), 716 (tt_hot) | measured on the schematic (stretch) |
-| baseline_offset | no limit | mV |  |  |  | 6.588 (tt, sigma of 20 samples) | measured on the schematic (stretch) |
-| wakeup_fast | at most 3 | % | 0.3739 / 0.06448 | 0.1763 / 0.005042 | 0.1583 / 0.08591 |  | met on the schematic |
-| wakeup_slow | at most 3 | % | 0.5125 / 0.6207 | 0.8626 / 0.4217 | 0.2921 / 0.1856 |  | met on the schematic |
-| bias_wakeup | at most 2 | us | 1.574 / 1.574 | 1.664 / 1.664 | 1.527 / 1.526 | 1.488 (ss_hot_low_supply), 1.224 (ss_hot_low_supply), 1.074 (ff_hot_low_supply), 0.9221 (ff_hot_low_supply), 1.265 (ff_cold_cap_high), 1.267 (ff_cold_cap_high), 1.594 (ss_cold_cap_low), 1.083 (ss_cold_cap_low), 1.097 (tt_cold), 1.192 (tt_cold), 1.136 (tt_hot), 1.046 (tt_hot) | met on the schematic |
-| power_active | at most 7 | mW | 6.044 |  |  |  | met on the schematic |
-| powerdown_current | at most 5 | uA |  |  | 1.232 |  | met on the schematic |
-| preamp_phase_margin | at least 45 | deg | 79.91 / 81.57 | 80.82 / 81.49 | 79.23 / 83.05 | 80.25 (ss_hot_low_supply), 81.59 (ss_hot_low_supply), 79.66 (ff_hot_low_supply), 84.88 (ff_hot_low_supply), 80.3 (ff_cold_cap_high), 80.62 (ff_cold_cap_high), 80.77 (ss_cold_cap_low), 83.45 (ss_cold_cap_low), 80.7 (tt_cold), 81.82 (tt_cold), 79.69 (tt_hot), 81.93 (tt_hot) | met on the schematic |
-| shaper_phase_margin | at least 45 | deg | 70.82 / 61.31 | 70.85 / 61.87 | 71.15 / 60.54 | 75.42 (ss_hot_low_supply), 65.3 (ss_hot_low_supply), 75.18 (ff_hot_low_supply), 64.48 (ff_hot_low_supply), 72.18 (ff_cold_cap_high), 64.25 (ff_cold_cap_high), 72.14 (ss_cold_cap_low), 63.2 (ss_cold_cap_low), 72.05 (tt_cold), 63.64 (tt_cold), 74.36 (tt_hot), 64.08 (tt_hot) | met on the schematic |
-| replica_phase_margin | at least 45 | deg | 60.41 / 56.21 / 70.35 / 65.83 | 68.16 / 62.45 / 75.93 / 73.84 | 65.77 / 59.08 / 72.64 / 66.92 | 109.1 (ss_hot_low_supply), 62.6 (ss_hot_low_supply), 109.3 (ss_hot_low_supply), 70.41 (ss_hot_low_supply), 70.73 (ff_hot_low_supply), 56.47 (ff_hot_low_supply), 76.6 (ff_hot_low_supply), 63.72 (ff_hot_low_supply), 52.74 (ff_cold_cap_high), 44.61 (ff_cold_cap_high), 65.02 (ff_cold_cap_high), 54.39 (ff_cold_cap_high), 65.58 (ss_cold_cap_low), 51.26 (ss_cold_cap_low), 73.58 (ss_cold_cap_low), 61.46 (ss_cold_cap_low), 52.7 (tt_cold), 43.64 (tt_cold), 64.83 (tt_cold), 53.34 (tt_cold), 69.18 (tt_hot), 57.8 (tt_hot), 76.05 (tt_hot), 65.69 (tt_hot) | met on the schematic |
+| peaking_fast_mismatch | at least 20, at most 30 | ns |  |  |  | 24.24 to 26.64, 10 values of mismatch samples at tt | met on the schematic |
+| peaking_slow | at least 60, at most 90 | ns | 75.84 | 88.84 | 65.84 | 86.84 (ss_hot_low_supply), 88.64 (ss_hot_low_supply temp=-20), 86.84 (ss_hot_low_supply temp=85), 68.44 (ff_hot_low_supply), 68.84 (ff_hot_low_supply temp=-20), 68.44 (ff_hot_low_supply temp=85), 81.84 (ff_cold_cap_high), 81.84 (ff_cold_cap_high temp=-20), 83.84 (ff_cold_cap_high temp=85), 71.64 (ss_cold_cap_low), 71.64 (ss_cold_cap_low temp=-20), 70.44 (ss_cold_cap_low temp=85), 75.84 (tt_cold), 75.84 (tt_cold temp=-20), 76.04 (tt_cold temp=85), 76.04 (tt_hot), 75.84 (tt_hot temp=-20), 76.04 (tt_hot temp=85) | met on the schematic |
+| remainder_fast | at most 25 | % | 2.329 | 2.469 | 2.168 | 2.094 (ss_hot_low_supply), 2.48 (ss_hot_low_supply temp=-20), 2.094 (ss_hot_low_supply temp=85), 2.172 (ff_hot_low_supply), 2.713 (ff_hot_low_supply temp=-20), 2.172 (ff_hot_low_supply temp=85), 2.714 (ff_cold_cap_high), 2.714 (ff_cold_cap_high temp=-20), 2.164 (ff_cold_cap_high temp=85), 2.593 (ss_cold_cap_low), 2.593 (ss_cold_cap_low temp=-20), 2.183 (ss_cold_cap_low temp=85), 2.627 (tt_cold), 2.627 (tt_cold temp=-20), 2.127 (tt_cold temp=85), 2.127 (tt_hot), 2.627 (tt_hot temp=-20), 2.127 (tt_hot temp=85) | met on the schematic |
+| remainder_fast_stretch | at most 15 | % | 2.329 | 2.469 | 2.168 | 2.094 (ss_hot_low_supply), 2.48 (ss_hot_low_supply temp=-20), 2.094 (ss_hot_low_supply temp=85), 2.172 (ff_hot_low_supply), 2.713 (ff_hot_low_supply temp=-20), 2.172 (ff_hot_low_supply temp=85), 2.714 (ff_cold_cap_high), 2.714 (ff_cold_cap_high temp=-20), 2.164 (ff_cold_cap_high temp=85), 2.593 (ss_cold_cap_low), 2.593 (ss_cold_cap_low temp=-20), 2.183 (ss_cold_cap_low temp=85), 2.627 (tt_cold), 2.627 (tt_cold temp=-20), 2.127 (tt_cold temp=85), 2.127 (tt_hot), 2.627 (tt_hot temp=-20), 2.127 (tt_hot temp=85) | met on the schematic (stretch) |
+| gain_typical | at least 22.5, at most 27.5 | mV/MIP | 24.48 |  |  | 21.02 (ss_hot_low_supply), 21.69 (ss_hot_low_supply temp=-20), 21.02 (ss_hot_low_supply temp=85), 26.76 (ff_hot_low_supply), 27.9 (ff_hot_low_supply temp=-20), 26.76 (ff_hot_low_supply temp=85), 22.07 (ff_cold_cap_high), 22.07 (ff_cold_cap_high temp=-20), 21.53 (ff_cold_cap_high temp=85), 27.89 (ss_cold_cap_low), 27.89 (ss_cold_cap_low temp=-20), 26.92 (ss_cold_cap_low temp=85), 24.79 (tt_cold), 24.79 (tt_cold temp=-20), 24.09 (tt_cold temp=85), 24.09 (tt_hot), 24.79 (tt_hot temp=-20), 24.09 (tt_hot temp=85) | met on the schematic |
+| gain | at least 20, at most 30 | mV/MIP | 24.48 | 21.68 | 27.58 | 21.02 (ss_hot_low_supply), 21.69 (ss_hot_low_supply temp=-20), 21.02 (ss_hot_low_supply temp=85), 26.76 (ff_hot_low_supply), 27.9 (ff_hot_low_supply temp=-20), 26.76 (ff_hot_low_supply temp=85), 22.07 (ff_cold_cap_high), 22.07 (ff_cold_cap_high temp=-20), 21.53 (ff_cold_cap_high temp=85), 27.89 (ss_cold_cap_low), 27.89 (ss_cold_cap_low temp=-20), 26.92 (ss_cold_cap_low temp=85), 24.79 (tt_cold), 24.79 (tt_cold temp=-20), 24.09 (tt_cold temp=85), 24.09 (tt_hot), 24.79 (tt_hot temp=-20), 24.09 (tt_hot temp=85) | met on the schematic |
+| linearity_fast | at most 5 | % | 1.016 | 0.986 | 1.196 |  | met on the schematic |
+| linearity_slow | at most 5 | % | 1.857 | 1.79 | 3.461 |  | met on the schematic |
+| baseline_level | no limit | mV | 683.1 | 633.8 | 742.5 | 690.2 (ss_hot_low_supply), 719.9 (ff_hot_low_supply), 685.7 (ff_cold_cap_high), 633.6 (ss_cold_cap_low), 658.8 (tt_cold), 716 (tt_hot) | measured on the schematic (stretch) |
+| baseline_offset | no limit | mV |  |  |  | 6.091 (tt, sigma of 20 samples) | measured on the schematic (stretch) |
+| wakeup_fast | at most 3 | % | 0.3649 / 0.04733 | 0.1344 / 0.03125 | 0.1296 / 0.08181 |  | met on the schematic |
+| wakeup_slow | at most 3 | % | 0.07164 / 0.3755 | 0.8625 / 0.408 | 0.1571 / 0.2468 |  | met on the schematic |
+| bias_wakeup | at most 2 | us | 1.429 / 1.429 | 1.673 / 1.673 | 1.22 / 1.22 | 1.488 (ss_hot_low_supply), 1.224 (ss_hot_low_supply), 1.074 (ff_hot_low_supply), 0.9221 (ff_hot_low_supply), 1.265 (ff_cold_cap_high), 1.267 (ff_cold_cap_high), 1.594 (ss_cold_cap_low), 1.083 (ss_cold_cap_low), 1.097 (tt_cold), 1.192 (tt_cold), 1.136 (tt_hot), 1.046 (tt_hot) | met on the schematic |
+| power_active | at most 7 | mW | 6.058 |  |  |  | met on the schematic |
+| powerdown_current | at most 5 | uA |  |  | 1.14 |  | met on the schematic |
+| preamp_phase_margin | at least 45 | deg | 79.94 / 81.58 | 82.1 / 81.5 | 79.24 / 83.05 | 80.25 (ss_hot_low_supply), 81.59 (ss_hot_low_supply), 79.66 (ff_hot_low_supply), 84.88 (ff_hot_low_supply), 80.3 (ff_cold_cap_high), 80.62 (ff_cold_cap_high), 80.77 (ss_cold_cap_low), 83.45 (ss_cold_cap_low), 80.7 (tt_cold), 81.82 (tt_cold), 79.69 (tt_hot), 81.93 (tt_hot) | met on the schematic |
+| shaper_phase_margin | at least 45 | deg | 73.19 / 64.1 | 73.19 / 64.8 | 73.55 / 63.74 | 75.42 (ss_hot_low_supply), 65.3 (ss_hot_low_supply), 75.18 (ff_hot_low_supply), 64.48 (ff_hot_low_supply), 72.18 (ff_cold_cap_high), 64.25 (ff_cold_cap_high), 72.14 (ss_cold_cap_low), 63.2 (ss_cold_cap_low), 72.05 (tt_cold), 63.64 (tt_cold), 74.36 (tt_hot), 64.08 (tt_hot) | met on the schematic |
+| replica_phase_margin | at least 45 | deg | 60.41 / 56.21 / 70.35 / 65.83 | 68.16 / 62.45 / 75.93 / 73.85 | 65.77 / 59.08 / 72.64 / 66.92 | 109.1 (ss_hot_low_supply), 62.6 (ss_hot_low_supply), 109.3 (ss_hot_low_supply), 70.41 (ss_hot_low_supply), 70.73 (ff_hot_low_supply), 56.47 (ff_hot_low_supply), 76.6 (ff_hot_low_supply), 63.72 (ff_hot_low_supply), 52.74 (ff_cold_cap_high), 44.61 (ff_cold_cap_high), 65.02 (ff_cold_cap_high), 54.39 (ff_cold_cap_high), 65.58 (ss_cold_cap_low), 51.26 (ss_cold_cap_low), 73.58 (ss_cold_cap_low), 61.46 (ss_cold_cap_low), 52.7 (tt_cold), 43.64 (tt_cold), 64.83 (tt_cold), 53.34 (tt_cold), 69.18 (tt_hot), 57.8 (tt_hot), 76.05 (tt_hot), 65.69 (tt_hot) | met on the schematic |
 | model_agreement | at most 5 | % |  |  |  |  | not measured, open in signoff/pending |
-| peaking_fast_temperature | at least 20, at most 30 | ns |  |  |  | 24.84 (tt temp=-20), 26.04 (tt temp=85), 28.24 (ss_cold temp=-20), 29.44 (ss_cold temp=85), 22.44 (ff_hot temp=-20), 23.64 (ff_hot temp=85), 29.24 (ss_hot_low_supply), 28.24 (ss_hot_low_supply temp=-20), 29.24 (ss_hot_low_supply temp=85), 25.04 (ff_hot_low_supply), 23.84 (ff_hot_low_supply temp=-20), 25.04 (ff_hot_low_supply temp=85), 26.24 (ff_cold_cap_high), 26.24 (ff_cold_cap_high temp=-20), 27.84 (ff_cold_cap_high temp=85), 24.24 (ss_cold_cap_low), 24.24 (ss_cold_cap_low temp=-20), 25.64 (ss_cold_cap_low temp=85), 24.84 (tt_cold), 24.84 (tt_cold temp=-20), 26.04 (tt_cold temp=85), 26.04 (tt_hot), 24.84 (tt_hot temp=-20), 26.04 (tt_hot temp=85) | met on the schematic |
-| peaking_slow_temperature | at least 60, at most 90 | ns |  |  |  | 75.84 (tt temp=-20), 76.04 (tt temp=85), 88.64 (ss_cold temp=-20), 86.64 (ss_cold temp=85), 65.84 (ff_hot temp=-20), 65.84 (ff_hot temp=85), 86.84 (ss_hot_low_supply), 88.64 (ss_hot_low_supply temp=-20), 86.84 (ss_hot_low_supply temp=85), 68.44 (ff_hot_low_supply), 68.84 (ff_hot_low_supply temp=-20), 68.44 (ff_hot_low_supply temp=85), 81.84 (ff_cold_cap_high), 81.84 (ff_cold_cap_high temp=-20), 83.84 (ff_cold_cap_high temp=85), 71.64 (ss_cold_cap_low), 71.64 (ss_cold_cap_low temp=-20), 70.44 (ss_cold_cap_low temp=85), 75.84 (tt_cold), 75.84 (tt_cold temp=-20), 76.04 (tt_cold temp=85), 76.04 (tt_hot), 75.84 (tt_hot temp=-20), 76.04 (tt_hot temp=85) | met on the schematic |
-| linearity_fast_low_supply | at most 5 | % |  |  |  | 3.418 (ff_hot temp=-20 vdd=1.62), 1.757 (ff_hot temp=85 vdd=1.62) | met on the schematic |
-| linearity_slow_low_supply | at most 5 | % |  |  |  | 5.864 (ff_hot temp=-20 vdd=1.62), 4.051 (ff_hot temp=85 vdd=1.62) | missed on the schematic, open in signoff/pending |
-| vgf_headroom | at least 150 | mV |  |  |  | 343.7 (tt temp=-20), 277.1 (tt temp=85), 106.6 (ss_cold temp=-20), 18 (ss_cold temp=85), 584.3 (ff_hot temp=-20), 537 (ff_hot temp=85), 106.6 (ss_hot_low_supply temp=-20), 18 (ss_hot_low_supply temp=85), 240.4 (ff_hot_low_supply temp=-20), 194.9 (ff_hot_low_supply temp=85), 585.8 (ff_cold_cap_high temp=-20), 555.2 (ff_cold_cap_high temp=85), 105.4 (ss_cold_cap_low temp=-20), 15.67 (ss_cold_cap_low temp=85), 343.7 (tt_cold temp=-20), 277.1 (tt_cold temp=85), 343.7 (tt_hot temp=-20), 277.1 (tt_hot temp=85) | missed on the schematic, open in signoff/pending |
-| range_switch | at most 3 | % | 1.154 / 0.08758 | 1.506 / 0.07171 | 0.4581 / 0.05481 |  | met on the schematic |
-| range_switch_peaking | at most 3 | % | 0.6485 / 0 | 1.129 / 0 | 0.7565 / 0 |  | met on the schematic |
+| peaking_fast_temperature | at least 20, at most 30 | ns |  |  |  | 24.84 (tt temp=-20), 26.04 (tt temp=85), 28.24 (ss_cold temp=-20), 29.24 (ss_cold temp=85), 22.44 (ff_hot temp=-20), 23.64 (ff_hot temp=85), 29.24 (ss_hot_low_supply), 28.24 (ss_hot_low_supply temp=-20), 29.24 (ss_hot_low_supply temp=85), 25.04 (ff_hot_low_supply), 23.84 (ff_hot_low_supply temp=-20), 25.04 (ff_hot_low_supply temp=85), 26.24 (ff_cold_cap_high), 26.24 (ff_cold_cap_high temp=-20), 27.84 (ff_cold_cap_high temp=85), 24.24 (ss_cold_cap_low), 24.24 (ss_cold_cap_low temp=-20), 25.64 (ss_cold_cap_low temp=85), 24.84 (tt_cold), 24.84 (tt_cold temp=-20), 26.04 (tt_cold temp=85), 26.04 (tt_hot), 24.84 (tt_hot temp=-20), 26.04 (tt_hot temp=85) | met on the schematic |
+| peaking_slow_temperature | at least 60, at most 90 | ns |  |  |  | 75.64 (tt temp=-20), 76.04 (tt temp=85), 88.84 (ss_cold temp=-20), 87.44 (ss_cold temp=85), 66.64 (ff_hot temp=-20), 65.84 (ff_hot temp=85), 86.84 (ss_hot_low_supply), 88.64 (ss_hot_low_supply temp=-20), 86.84 (ss_hot_low_supply temp=85), 68.44 (ff_hot_low_supply), 68.84 (ff_hot_low_supply temp=-20), 68.44 (ff_hot_low_supply temp=85), 81.84 (ff_cold_cap_high), 81.84 (ff_cold_cap_high temp=-20), 83.84 (ff_cold_cap_high temp=85), 71.64 (ss_cold_cap_low), 71.64 (ss_cold_cap_low temp=-20), 70.44 (ss_cold_cap_low temp=85), 75.84 (tt_cold), 75.84 (tt_cold temp=-20), 76.04 (tt_cold temp=85), 76.04 (tt_hot), 75.84 (tt_hot temp=-20), 76.04 (tt_hot temp=85) | met on the schematic |
+| linearity_fast_low_supply | at most 5 | % |  |  |  | 3.682 (ff_hot temp=-20 vdd=1.62), 3.887 (ff_hot temp=85 vdd=1.62) | met on the schematic |
+| linearity_slow_low_supply | at most 5 | % |  |  |  | 6.231 (ff_hot temp=-20 vdd=1.62), 6.641 (ff_hot temp=85 vdd=1.62) | missed on the schematic, open in signoff/pending |
+| vgf_headroom | at least 150 | mV |  |  |  | 343.7 (tt temp=-20), 277.1 (tt temp=85), 106.6 (ss_cold temp=-20), 18 (ss_cold temp=85), 584.2 (ff_hot temp=-20), 537 (ff_hot temp=85), 106.6 (ss_hot_low_supply temp=-20), 18 (ss_hot_low_supply temp=85), 240.4 (ff_hot_low_supply temp=-20), 194.9 (ff_hot_low_supply temp=85), 585.8 (ff_cold_cap_high temp=-20), 555.2 (ff_cold_cap_high temp=85), 105.4 (ss_cold_cap_low temp=-20), 15.67 (ss_cold_cap_low temp=85), 343.7 (tt_cold temp=-20), 277.1 (tt_cold temp=85), 343.7 (tt_hot temp=-20), 277.1 (tt_hot temp=85) | missed on the schematic, open in signoff/pending |
+| range_switch | at most 3 | % | 0.6316 / 0.02225 | 1.627 / 0.06608 | 0.2394 / 0.1928 |  | met on the schematic |
+| range_switch_peaking | at most 3 | % | 0.6571 / 0 | 0.5612 / 0 | 0.7565 / 0 |  | met on the schematic |
 | range_switch_peaking_fast | at least 20, at most 30 | ns | 25.1 | 28.1 | 23.6 |  | met on the schematic |
 | range_switch_peaking_slow | at least 60, at most 90 | ns | 76.6 | 89.6 | 66.6 |  | met on the schematic |
-| range_switch_window | at least 0.8, at most 1.4 | us | 0.9329 / 0.9399 | 1.054 / 1.006 | 0.8856 / 0.9101 |  | met on the schematic |
-| power_on_10us | at most 3 | % | 0.1256 / 0.6508 | 0.1099 / 0.3813 | 0.4395 / 5.868 |  | missed on the schematic, open in signoff/pending |
-| power_on_1ms | at most 3 | % | 1.179 / 0.9336 | 1.39 / 2.634 | 2.257 / 1.963 |  | met on the schematic |
-| wakeup_fast_leakage | at most 3 | % |  |  |  | 0.3176 (tt ileak=100n), 0.05534 (tt ileak=100n), 0.3798 (tt ileak=-100n), 0.06069 (tt ileak=-100n), 0.1845 (ss_cold ileak=100n), 0.02785 (ss_cold ileak=100n), 0.2218 (ss_cold ileak=-100n), 0.009034 (ss_cold ileak=-100n), 0.1463 (ff_hot ileak=100n), 0.07857 (ff_hot ileak=100n), 0.1754 (ff_hot ileak=-100n), 0.0936 (ff_hot ileak=-100n) | met on the schematic |
-| wakeup_slow_leakage | at most 3 | % |  |  |  | 1.616 (tt ileak=100n), 1.766 (tt ileak=100n), 0.4083 (tt ileak=-100n), 0.1796 (tt ileak=-100n), 4.26 (ss_cold ileak=100n), 7.911 (ss_cold ileak=100n), 2.225 (ss_cold ileak=-100n), 0.8531 (ss_cold ileak=-100n), 3.675 (ff_hot ileak=100n), 2.029 (ff_hot ileak=100n), 0.4289 (ff_hot ileak=-100n), 0.118 (ff_hot ileak=-100n) | missed on the schematic, open in signoff/pending |
+| range_switch_window | at least 0.8, at most 1.4 | us | 0.9852 / 0.992 | 1.217 / 1.168 | 0.8287 / 0.8529 |  | met on the schematic |
+| power_on_10us | at most 3 | % | 0.2725 / 0.5809 | 0.318 / 0.182 | 0.4286 / 5.844 |  | missed on the schematic, open in signoff/pending |
+| power_on_1ms | at most 3 | % | 0.7649 / 1.17 | 1.362 / 2.765 | 2.109 / 1.832 |  | met on the schematic |
+| wakeup_fast_leakage | at most 3 | % |  |  |  | 0.1476 (tt ileak=100n), 0.1097 (tt ileak=100n), 0.2803 (tt ileak=-100n), 0.03363 (tt ileak=-100n), 0.01472 (ss_cold ileak=100n), 0.142 (ss_cold ileak=100n), 0.02769 (ss_cold ileak=-100n), 0.2007 (ss_cold ileak=-100n), 1.782 (ff_hot ileak=100n), 0.9132 (ff_hot ileak=100n), 0.1526 (ff_hot ileak=-100n), 0.1076 (ff_hot ileak=-100n) | met on the schematic |
+| wakeup_slow_leakage | at most 3 | % |  |  |  | 2.519 (tt ileak=100n), 0.0006803 (tt ileak=100n), 3.62 (tt ileak=-100n), 3.237 (tt ileak=-100n), 5.143 (ss_cold ileak=100n), 8.885 (ss_cold ileak=100n), 8.99 (ss_cold ileak=-100n), 0.8518 (ss_cold ileak=-100n), 6.652 (ff_hot ileak=100n), 4.186 (ff_hot ileak=100n), 0.94 (ff_hot ileak=-100n), 1.564 (ff_hot ileak=-100n) | missed on the schematic, open in signoff/pending |
 | peaking_fast_wakeup | at least 20, at most 30 | ns | 25.1 | 28.1 | 23.6 |  | met on the schematic |
-| peaking_slow_wakeup | at least 60, at most 90 | ns | 76.6 | 89.6 | 66.6 |  | met on the schematic |
-| peaking_fast_wakeup_leakage | at least 20, at most 30 | ns |  |  |  | 25.6 (tt ileak=100n), 25.1 (tt ileak=-100n), 28.1 (ss_cold ileak=100n), 28.6 (ss_cold ileak=-100n), 23.6 (ff_hot ileak=100n), 23.6 (ff_hot ileak=-100n) | met on the schematic |
-| peaking_slow_wakeup_leakage | at least 60, at most 90 | ns |  |  |  | 76.1 (tt ileak=100n), 76.6 (tt ileak=100n), 77.1 (tt ileak=-100n), 71.1 (ss_cold ileak=100n), 72.6 (ss_cold ileak=100n), 90.1 (ss_cold ileak=-100n), 90.6 (ss_cold ileak=-100n), 62.1 (ff_hot ileak=100n), 62.6 (ff_hot ileak=100n), 66.6 (ff_hot ileak=-100n), 66.1 (ff_hot ileak=-100n) | missed on the schematic, open in signoff/pending |
-| wakeup_fast_gate_offset | at most 3 | mV | 1.146 | 0.7958 | 1.486 |  | met on the schematic |
-| wakeup_slow_gate_offset | at most 3 | mV | 1.473 | 1.138 | 1.755 |  | met on the schematic |
-| wakeup_fast_ff_cold_low_supply | at most 3 | % |  |  |  | 0.03465 (ff_hot temp=-20 vdd=1.62), 0.04782 (ff_hot temp=-20 vdd=1.62) | met on the schematic |
-| wakeup_slow_ff_cold_low_supply | at most 3 | % |  |  |  | 0.4153 (ff_hot temp=-20 vdd=1.62), 0.447 (ff_hot temp=-20 vdd=1.62) | met on the schematic |
+| peaking_slow_wakeup | at least 60, at most 90 | ns | 76.1 | 89.6 | 66.6 |  | met on the schematic |
+| peaking_fast_wakeup_leakage | at least 20, at most 30 | ns |  |  |  | 25.6 (tt ileak=100n), 25.1 (tt ileak=-100n), 28.1 (ss_cold ileak=100n), 28.6 (ss_cold ileak=-100n), 22.6 (ff_hot ileak=100n), 23.6 (ff_hot ileak=-100n) | met on the schematic |
+| peaking_slow_wakeup_leakage | at least 60, at most 90 | ns |  |  |  | 72.6 (tt ileak=100n), 73.6 (tt ileak=100n), 64.6 (tt ileak=-100n), 63.6 (ss_cold ileak=100n), 64.6 (ss_cold ileak=100n), 84.6 (ss_cold ileak=-100n), 87.1 (ss_cold ileak=-100n), 43.6 (ff_hot ileak=100n), 53.1 (ff_hot ileak=-100n) | missed on the schematic, open in signoff/pending |
+| wakeup_fast_gate_offset | at most 3 | mV | 0.9928 | 0.8152 | 1.675 |  | met on the schematic |
+| wakeup_slow_gate_offset | at most 3 | mV | 1.103 | 0.9442 | 1.099 |  | met on the schematic |
+| wakeup_fast_ff_cold_low_supply | at most 3 | % |  |  |  | 0.1011 (ff_hot temp=-20 vdd=1.62), 0.1437 (ff_hot temp=-20 vdd=1.62) | met on the schematic |
+| wakeup_slow_ff_cold_low_supply | at most 3 | % |  |  |  | 1.142 (ff_hot temp=-20 vdd=1.62), 1.005 (ff_hot temp=-20 vdd=1.62) | met on the schematic |
 | peaking_fast_wakeup_ff_cold_low_supply | at least 20, at most 30 | ns |  |  |  | 24.1 (ff_hot temp=-20 vdd=1.62) | met on the schematic |
 | peaking_slow_wakeup_ff_cold_low_supply | at least 60, at most 90 | ns |  |  |  | 69.6 (ff_hot temp=-20 vdd=1.62) | met on the schematic |
-| range_switch_ff_cold_low_supply | at most 3 | % |  |  |  | 0.6471 (ff_hot temp=-20 vdd=1.62), 0.09716 (ff_hot temp=-20 vdd=1.62) | met on the schematic |
+| range_switch_ff_cold_low_supply | at most 3 | % |  |  |  | 1.206 (ff_hot temp=-20 vdd=1.62), 0.06998 (ff_hot temp=-20 vdd=1.62) | met on the schematic |
 | range_switch_peaking_fast_ff_cold_low_supply | at least 20, at most 30 | ns |  |  |  | 24.1 (ff_hot temp=-20 vdd=1.62) | met on the schematic |
-| range_switch_peaking_slow_ff_cold_low_supply | at least 60, at most 90 | ns |  |  |  | 70.1 (ff_hot temp=-20 vdd=1.62) | met on the schematic |
-| wakeup_fast_ss_hot | at most 3 | % |  |  |  | 0.06073 (ss_cold temp=85), 0.05396 (ss_cold temp=85) | met on the schematic |
-| wakeup_slow_ss_hot | at most 3 | % |  |  |  | 0.4594 (ss_cold temp=85), 0.09039 (ss_cold temp=85) | met on the schematic |
+| range_switch_peaking_slow_ff_cold_low_supply | at least 60, at most 90 | ns |  |  |  | 69.6 (ff_hot temp=-20 vdd=1.62) | met on the schematic |
+| wakeup_fast_ss_hot | at most 3 | % |  |  |  | 0.02609 (ss_cold temp=85), 0.04598 (ss_cold temp=85) | met on the schematic |
+| wakeup_slow_ss_hot | at most 3 | % |  |  |  | 0.6645 (ss_cold temp=85), 0.3501 (ss_cold temp=85) | met on the schematic |
 | peaking_fast_wakeup_ss_hot | at least 20, at most 30 | ns |  |  |  | 29.6 (ss_cold temp=85) | met on the schematic |
 | peaking_slow_wakeup_ss_hot | at least 60, at most 90 | ns |  |  |  | 87.1 (ss_cold temp=85) | met on the schematic |
-| range_switch_ss_hot | at most 3 | % |  |  |  | 1.025 (ss_cold temp=85), 0.3298 (ss_cold temp=85) | met on the schematic |
+| range_switch_ss_hot | at most 3 | % |  |  |  | 1.141 (ss_cold temp=85), 0.03385 (ss_cold temp=85) | met on the schematic |
 | range_switch_peaking_fast_ss_hot | at least 20, at most 30 | ns |  |  |  | 29.6 (ss_cold temp=85) | met on the schematic |
 | range_switch_peaking_slow_ss_hot | at least 60, at most 90 | ns |  |  |  | 87.6 (ss_cold temp=85) | met on the schematic |
-| supply_rejection | at least 20 | dB | 35.24 / 28.12 | 16.92 / 6.097 | 32.89 / 25.33 |  | missed on the schematic, open in signoff/pending |
-| supply_step | at most 12 | mV | 8.636 / 8.12 | 15.23 / 32.3 | 17.07 / 11.92 |  | missed on the schematic, open in signoff/pending |
-| overload_gain | at most 1 | % | 0.08966 / 0.001878 | 0.1672 / 0.004247 | 0.03876 / 0.14 |  | met on the schematic |
-| overload_peaking | at most 1 | % | 0.01581 / 0.0446 | 0.01511 / 0.01531 | 0.03401 / 0.1029 |  | met on the schematic |
-| overload_recovery | no limit | us | 9.478 / 4.79 | 10.5 / 5.034 | 8.166 / 4.589 |  | measured on the schematic (stretch) |
-| overload_slow_gain | at most 1 | % | 2.488 / 2.618 | 0.005724 / 0.07403 | 0.03406 / 2.091 |  | missed on the schematic, open in signoff/pending |
-| overload_slow_peaking | at most 1 | % | 3.014 / 3.022 | 0.01125 / 0.165 | 0.03555 / 2.279 |  | missed on the schematic, open in signoff/pending |
-| overload_slow_recovery | no limit | us | 41.34 / 9.803 | 45.28 / 10.39 | 29.59 / 10.5 |  | measured on the schematic (stretch) |
-| peaking_fast_sigma | at most 0.013 |  |  |  |  | 0.03802 (tt, sigma/mean of 10 samples), 0.03526 (ss_cold, sigma/mean of 10 samples) | missed on the schematic, open in signoff/pending |
-| peaking_slow_sigma | at most 0.013 |  |  |  |  | 0.05585 (tt, sigma/mean of 10 samples), 0.05924 (ss_cold, sigma/mean of 10 samples) | missed on the schematic, open in signoff/pending |
-| bias_wakeup_mismatch | at most 2 | us |  |  |  | 1.531 to 1.642, 20 values of mismatch samples at tt | met on the schematic |
-| preamp_phase_margin | at least 45 | deg | 79.92 / 81.59 e | 80.82 / 81.5 e | 79.26 / 83.06 e | 80.25 (ss_hot_low_supply), 81.59 (ss_hot_low_supply), 79.66 (ff_hot_low_supply), 84.88 (ff_hot_low_supply), 80.3 (ff_cold_cap_high), 80.62 (ff_cold_cap_high), 80.77 (ss_cold_cap_low), 83.45 (ss_cold_cap_low), 80.7 (tt_cold), 81.82 (tt_cold), 79.69 (tt_hot), 81.93 (tt_hot) | met |
+| wakeup_fast_ss_high_supply | at most 3 | % |  |  |  | 0.03307 (ss_cold temp=-20 vdd=1.98), 0.1378 (ss_cold temp=-20 vdd=1.98), 0.4517 (ss_cold temp=85 vdd=1.98), 0.09006 (ss_cold temp=85 vdd=1.98) | met on the schematic |
+| wakeup_slow_ss_high_supply | at most 3 | % |  |  |  | 1.671 (ss_cold temp=-20 vdd=1.98), 0.7686 (ss_cold temp=-20 vdd=1.98), 0.3898 (ss_cold temp=85 vdd=1.98), 0.4296 (ss_cold temp=85 vdd=1.98) | met on the schematic |
+| peaking_fast_wakeup_ss_high_supply | at least 20, at most 30 | ns |  |  |  | 26.1 (ss_cold temp=-20 vdd=1.98), 27.6 (ss_cold temp=85 vdd=1.98) | met on the schematic |
+| peaking_slow_wakeup_ss_high_supply | at least 60, at most 90 | ns |  |  |  | 84.1 (ss_cold temp=-20 vdd=1.98), 84.1 (ss_cold temp=85 vdd=1.98), 84.6 (ss_cold temp=85 vdd=1.98) | met on the schematic |
+| range_switch_ss_high_supply | at most 3 | % |  |  |  | 1.607 (ss_cold temp=-20 vdd=1.98), 0.07498 (ss_cold temp=-20 vdd=1.98), 1.01 (ss_cold temp=85 vdd=1.98), 0.101 (ss_cold temp=85 vdd=1.98) | met on the schematic |
+| range_switch_peaking_fast_ss_high_supply | at least 20, at most 30 | ns |  |  |  | 26.1 (ss_cold temp=-20 vdd=1.98), 27.6 (ss_cold temp=85 vdd=1.98) | met on the schematic |
+| range_switch_peaking_slow_ss_high_supply | at least 60, at most 90 | ns |  |  |  | 84.6 (ss_cold temp=-20 vdd=1.98), 84.6 (ss_cold temp=85 vdd=1.98) | met on the schematic |
+| supply_rejection | at least 20 | dB | 35.79 / 28.02 | 16.74 / 6.02 | 33.48 / 25.52 |  | missed on the schematic, open in signoff/pending |
+| supply_step | at most 12 | mV | 8.695 / 8.281 | 15.47 / 32.6 | 17.08 / 12.13 |  | missed on the schematic, open in signoff/pending |
+| overload_gain | at most 1 | % | 0.06032 / 0.134 | 0.039 / 0.1715 | 0.03869 / 0.1395 |  | met on the schematic |
+| overload_peaking | at most 1 | % | 0.1401 / 0.1025 | 0.1859 / 0.166 | 0.03367 / 0.1035 |  | met on the schematic |
+| overload_recovery | no limit | us | 9.468 / 4.759 | 10.48 / 4.993 | 8.117 / 4.585 |  | measured on the schematic (stretch) |
+| overload_slow_gain | at most 1 | % | 2.502 / 2.563 | 3.147 / 3.234 | 1.867 / 0.2785 |  | missed on the schematic, open in signoff/pending |
+| overload_slow_peaking | at most 1 | % | 2.991 / 3.145 | 3.839 / 3.917 | 2.086 / 4.716 |  | missed on the schematic, open in signoff/pending |
+| overload_slow_recovery | no limit | us | 40.08 / 10.18 | 45.29 / 10.35 | 29.47 / 10.45 |  | measured on the schematic (stretch) |
+| peaking_fast_sigma | at most 0.013 |  |  |  |  | 0.03318 (tt, sigma/mean of 10 samples), 0.03294 (ss_cold, sigma/mean of 10 samples) | missed on the schematic, open in signoff/pending |
+| peaking_slow_sigma | at most 0.013 |  |  |  |  | 0.05435 (tt, sigma/mean of 10 samples), 0.05403 (ss_cold, sigma/mean of 10 samples) | missed on the schematic, open in signoff/pending |
+| bias_wakeup_mismatch | at most 2 | us |  |  |  | 1.364 to 1.492, 20 values of mismatch samples at tt | met on the schematic |
+| preamp_phase_margin | at least 45 | deg | 79.95 / 81.68 e | 80.88 / 81.66 e | 79.27 / 83.06 e | 80.25 (ss_hot_low_supply), 81.59 (ss_hot_low_supply), 79.66 (ff_hot_low_supply), 84.88 (ff_hot_low_supply), 80.3 (ff_cold_cap_high), 80.62 (ff_cold_cap_high), 80.77 (ss_cold_cap_low), 83.45 (ss_cold_cap_low), 80.7 (tt_cold), 81.82 (tt_cold), 79.69 (tt_hot), 81.93 (tt_hot) | met |
 <!-- end of results -->
 
 ## 2 Pins

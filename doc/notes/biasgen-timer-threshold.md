@@ -60,7 +60,7 @@ held before except the leakage rows below; with the hold, wakeup_fast and wakeup
 ff_hot, bias_wakeup at tt with mismatch, power_on_10us and power_on_1ms at ff_hot were run
 again and did the same; range_switch_window at ff_hot is 0.83 us (at
 least 0.8). bias_wakeup with mismatch at ss_cold, which settled in up to 6.39 us with the 0.92 us
-window at 1.62 V, now settles in 1.60 to 1.80 us.
+window at 1.62 V, now settles in 1.58 to 1.76 us (`signoff sim` with the hold of section 4).
 
 A first try compared the capacitor with a single NMOS at the current density of the VREF
 device against a 1 uA load. It removed the VDD term too, but its threshold followed the NMOS
@@ -91,5 +91,15 @@ ss_cold with +100 nA and 8.91 % with -100 nA, and 6.66 % at ff_hot with +100 nA 
 and 3.62 % before), and at ff_hot the slow-range peaking falls to 43.6 ns with +100 nA and
 53.1 ns with -100 nA, with the held gates 74 and 29 mV from vgf (`signoff sim` of wakeup_slow
 at ss_cold and ff_hot on the final circuit). At tt the row held at 2.40 % in a run before the
-power-up hold of section 4, which was not repeated at tt. A later `fsr` would give the servo more of
+power-up hold of section 4; with the hold the .ci/run of b9cc880 gives 3.62 % there with -100 nA. A later `fsr` would give the servo more of
 the leakage step, but at ss it would reach the pulse. The figures stay in `signoff/pending`.
+
+The clean-clone `.ci/run` of a615e6f showed one more move: overload_slow rose at every corner
+(2.56 % at tt against 0.18 % before). Probe decks of the +100 MIP case at tt with that run's
+netlists give -2.40 % with the delivered bias generator and 0.05 % with the same comparators
+without the power-up hold. With the hold the shaper's held Ri gate falls 6 mV in the 58 us
+after the charge; without it, it returns to vgf. fs, fsr, ok, tcap, rcap and vza have the same
+values in both runs (fsrb within 0.3 uV), and the same deck with `abstol=1e-15` gives -2.42 %,
+so the drift is not a tolerance effect of the solver. The cause was not found. The hold stays, because without it
+power_on_1ms at ff_hot runs past the sign-off time-out; the overload rows stay in
+`signoff/pending` with the figures of the last run.

@@ -136,8 +136,10 @@ fail, and ngspice falls back to its transient operating point, 10 us long by def
 after any overload, which is the 2.5 % figure of both signs. The same run with its transient
 operating point lengthened to 1 ms (`optran 1 1 1 100n 1m 0`, probe deck only) started with gi
 116 mV under vgf and the 1 MIP pulse at 11.2 mV against 25.4 mV: over a long active period the held
-Ri gate leaks away from vgf at this rate. Whether the same leakage holds with the present shaper,
-whose operating point only holds gi at vgf because gmin stepping solves the held node exactly,
-was not run. Neither operating point option nor reverting any one of the three size changes of the
-wider branch (top sources, cascodes, pcas diode) let gmin stepping converge (operating point runs
-only).
+Ri gate leaks away from vgf at this rate. The present shaper, with the transient operating point
+forced to 1 ms (`optran 0 0 0 100n 1m 0`, probe deck only), starts with gi 4.7 mV under vgf, stays
+there within 0.1 mV over the 61 us, and gives 25.18 mV against 25.58 mV from its gmin-stepping
+operating point. The drift is therefore a property of the wider branch, not of the operating
+point method alone, and the wider branch needs its gi leakage found before it can return.
+Neither operating point option nor reverting any one of its three size changes (top sources,
+cascodes, pcas diode) let gmin stepping converge (operating point runs only).
