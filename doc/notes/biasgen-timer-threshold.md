@@ -100,6 +100,12 @@ netlists give -2.40 % with the delivered bias generator and 0.05 % with the same
 without the power-up hold. With the hold the shaper's held Ri gate falls 6 mV in the 58 us
 after the charge; without it, it returns to vgf. fs, fsr, ok, tcap, rcap and vza have the same
 values in both runs (fsrb within 0.3 uV), and the same deck with `abstol=1e-15` gives -2.42 %,
-so the drift is not a tolerance effect of the solver. The cause was not found. The hold stays, because without it
-power_on_1ms at ff_hot runs past the sign-off time-out; the overload rows stay in
-`signoff/pending` with the figures of the last run.
+so the drift does not come from the transient's tolerances. The operating point does: with the
+hold ngspice reaches it by source stepping, without it by gmin stepping, and the comparators
+without the hold, forced onto another method (`gminsteps=0`, which ended in the transient
+fallback), give -2.40 % again, with gi falling 6.3 mV after the charge. The overload figure
+therefore follows the operating point that ngspice lands on, and the 0.18 % of earlier runs came
+from one of them. A likely reason, not checked, is that the settled channel's held nodes have no
+DC path but leakage, so more than one state solves the operating point. The hold stays, because without it power_on_1ms at ff_hot runs past the
+sign-off time-out; the overload rows stay in `signoff/pending` with the figures of the last
+run.
