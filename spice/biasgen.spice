@@ -271,8 +271,8 @@ xrgf2   nrgf   rdlyd  vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.2
 * The capacitor is compared with vza, the unfiltered copy of VREF, which holds
 * 0.85 to 0.89 V over process, supply and temperature. The window therefore
 * does not follow VDD and spreads with the MIM capacitance only: fs falls 0.82
-* to 1.13 us after EN (up to 1.21 us after a RANGE edge). An inverter threshold, half of
-* VDD, made it longest with high capacitance at 1.98 V.
+* to 1.13 us after EN (up to 1.21 us after a RANGE edge). An inverter
+* threshold, half of VDD, made it longest with high capacitance at 1.98 V.
 xctmr   tcap   vss    sky130_fd_pr__cap_mim_m3_1 W=22.05 L=22.05                                                    $ 1 pF, fs falls 0.96 us after EN at tt
 xtdis   tcap   enb_o  vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ empties the capacitor in power-down
 xtsup   tcap   nok    vss    vss  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ holds the timer until the supply is good
