@@ -77,6 +77,14 @@ def global_substrate(path):
     path.write_text("\n".join(lines) + "\n")
 
 
+def femtofarads(text):
+    """A capacitance as Magic writes it (0.10018p, 3.81286f or a bare 0) in fF."""
+    units = {"a": 1e-3, "f": 1.0, "p": 1e3}
+    if text[-1:].lower() in units:
+        return float(text[:-1]) * units[text[-1:].lower()]
+    return float(text) * 1e15
+
+
 def main():
     if not OUTPUT.is_file():
         sys.exit(f"{OUTPUT.relative_to(ROOT)} is missing: run make layout first")
@@ -119,15 +127,17 @@ def main():
     # from one extraction to the next, with values that differ in the fifth
     # digit. The order of elements changes ngspice's numerics enough to move a
     # peaking time by a sample, so each capacitor is written with its nodes in
-    # name order, its value to 1 aF, and the list sorted by node pair.
+    # name order and its value to 1 aF, capacitors between the same two nodes
+    # are summed, and the list is sorted by node pair.
     places = [index for index, line in enumerate(lines) if line.startswith(("C", "c"))]
     pairs = {}
     for index in places:
         words = lines[index].split("$")[0].split()
-        scale = {"f": 1.0, "p": 1e3, "a": 1e-3}.get(words[3][-1:], 1e15) if len(words) == 4 else None
         try:
-            femto = float(words[3].rstrip("fpa")) * scale
-        except (TypeError, ValueError):
+            if len(words) != 4:
+                raise ValueError
+            femto = femtofarads(words[3])
+        except ValueError:
             sys.exit(f"unexpected capacitor line in the extracted netlist: {lines[index]}")
         key = tuple(sorted(words[1:3]))
         pairs[key] = pairs.get(key, 0.0) + femto
