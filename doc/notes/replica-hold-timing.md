@@ -94,7 +94,7 @@ comes from causes that the sampling does not touch.
   at ss_cold in some mismatch samples. `signoff sim` of bias_wakeup at ss_cold gives 1.71 to
   6.39 us over ten samples against 1.59 to 1.74 us with the 1.15 us window. At tt, where CI
   runs the mismatch row, the figure is 1.57 to 1.68 us (limit 2 us). Since the timers compare
-  with VREF the window at ss_cold is 1.13 us and the figure there is 1.60 to 1.80 us
+  with VREF the window at ss_cold is 1.13 us and the figure there is 1.58 to 1.76 us
   (doc/notes/biasgen-timer-threshold.md).
 - The window after a RANGE edge was 0.89 to 0.91 us at ff_hot, and 0.72 to 0.78 us at ff,
   1.62 V, -20 C, where range_switch_window (at least 0.8 us) is not judged. Since the timers
