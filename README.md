@@ -41,7 +41,8 @@ row simulates its merged extracted netlist (`layout/extract.py`).
 
 ## 1 Results
 
-In a run of `.ci/run` in a clean clone of commit b9cc880 on 2026-12-21, with the extracted
+In a run of `.ci/run` in a clean clone of commit 08baa89 on 2026-12-21 (its table the
+same, cell for cell, as that of the run of b9cc880), with the extracted
 preamplifier, the channel met the noise, peaking time, gain, linearity, remainder, power and
 loop stability rows at tt, ss_cold and ff_hot, and the peaking time under mismatch (24.24 to
 26.64 ns over ten samples at tt). The ENC was 655 e at tt and 741 e at ff_hot. The channel's verdict was SIGNOFF OPEN, with every miss
@@ -73,10 +74,10 @@ and ss_cold and up to 4.72 % at ff_hot, which rose with the timers' power-up hol
 (0.18 % at tt before; the cause inside the hold is not found). The crossed corners of
 records/crossings.md were run on commit 7825d79 and not again. Every open item stands in
 `signoff/pending` with its figure. The table below was written by `make results` from the
-b9cc880 run.
+08baa89 run.
 
 <!-- results: written by doc/results.py -->
-Figures of `signoff run` on signoff/channel.toml and signoff/preamp.toml on 2026-12-21 in a run of .ci/run in a clean clone of commit b9cc880. The channel
+Figures of `signoff run` on signoff/channel.toml and signoff/preamp.toml on 2026-12-21 in a run of .ci/run in a clean clone of commit 08baa89. The channel
 rows simulate the extracted preamplifier with the other blocks on their schematics, which signoff
 reports as runs on the schematic, and a figure marked e comes from a run that it reports as
 extracted. Other runs lists mismatch, the temperature ends and the crossed

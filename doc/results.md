@@ -1,6 +1,6 @@
 # Sign-off results
 
-Figures of `signoff run` on signoff/channel.toml and signoff/preamp.toml on 2026-12-21 in a run of .ci/run in a clean clone of commit b9cc880. The channel
+Figures of `signoff run` on signoff/channel.toml and signoff/preamp.toml on 2026-12-21 in a run of .ci/run in a clean clone of commit 08baa89. The channel
 rows simulate the extracted preamplifier with the other blocks on their schematics, which signoff
 reports as runs on the schematic, and a figure marked e comes from a run that it reports as
 extracted. Other runs lists mismatch, the temperature ends and the crossed
