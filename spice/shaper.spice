@@ -71,23 +71,27 @@ xswp    sum    fsrb   fb    vdd   sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=0.35  n
 * device the pin would fall below 0.5 V.
 
 * input current
-xmpd    ibias  ibias  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=15    L=1     nf=1   ad=4.35    as=4.35    pd=30.58  ps=30.58  $ 10 uA at 0.15 V overdrive
+xmpd    ibias  ibias  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=22.5  L=1     nf=1   ad=6.525   as=6.525   pd=45.58  ps=45.58  $ 10 uA, 1/11.2 of the wider top sources
 
 * NMOS mirror gate
-xmpn    nbias  ibias  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=7.5   L=1     nf=1   ad=2.175   as=2.175   pd=15.58  ps=15.58  $ 5 uA copy
+xmpn    nbias  ibias  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=11.25 L=1     nf=1   ad=3.2625  as=3.2625  pd=23.08  ps=23.08  $ 5 uA copy, half of xmpd
 xmnd    nbias  nbias  vss   vss   sky130_fd_pr__nfet_01v8      W=2.5   L=1     nf=1   ad=0.725   as=0.725   pd=5.58   ps=5.58   $ 5 uA, same density as the tail
 
 * NMOS cascode gate
-xmpc    ncas   ibias  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=7.5   L=1     nf=1   ad=2.175   as=2.175   pd=15.58  ps=15.58  $ 5 uA copy
+xmpc    ncas   ibias  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=11.25 L=1     nf=1   ad=3.2625  as=3.2625  pd=23.08  ps=23.08  $ 5 uA copy, half of xmpd
 xmncd   ncas   ncas   vss   vss   sky130_fd_pr__nfet_01v8      W=0.5   L=2     nf=1   ad=0.145   as=0.145   pd=1.58   ps=1.58   $ ncas 1.0 V, 0.23 V on the sinks
 
 * PMOS cascode gate
 xmnp    pcas   nbias  vss   vss   sky130_fd_pr__nfet_01v8      W=2.5   L=1     nf=1   ad=0.725   as=0.725   pd=5.58   ps=5.58   $ 5 uA copy
-xmpcd   pcas   pcas   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=1.5   L=1     nf=1   ad=0.435   as=0.435   pd=3.58   ps=3.58   $ pcas 1.0 V, 0.3 V on the top sources
+xmpcd   pcas   pcas   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=6     L=1     nf=1   ad=1.74    as=1.74    pd=12.58  ps=12.58  $ top sources 0.1 V over saturation at every corner
 
 * ------------------------------------------------------------------------------
 * OTA
 * ------------------------------------------------------------------------------
+* The output swings 0.33 V above VREF at 10 MIP on the fast corner, which
+* leaves 0.4 V for the top source and the cascode at 1.62 V. Both are sized for
+* low saturation voltages, and pcas sits just above the top sources' own
+* (doc/notes/shaper-low-supply-swing.md).
 
 * input pair and tail
 xmtail  tail   nbias  vss   vss   sky130_fd_pr__nfet_01v8      W=65    L=1     nf=13  ad=10.15   as=10.15   pd=74.06  ps=74.06  $ 135 uA
@@ -95,12 +99,12 @@ xmin1   f2     sum    tail  vss   sky130_fd_pr__nfet_01v8_lvt  W=40    L=0.3   n
 xmin2   f1     vreff  tail  vss   sky130_fd_pr__nfet_01v8_lvt  W=40    L=0.3   nf=8   ad=5.8     as=7.25    pd=42.32  ps=52.9
 
 * folding sources
-xmtop1  f1     ibias  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=168   L=1     nf=12  ad=24.36   as=28.42   pd=171.5  ps=200.1  $ 106 uA, 38 uA left for each branch
-xmtop2  f2     ibias  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=168   L=1     nf=12  ad=24.36   as=28.42   pd=171.5  ps=200.1
+xmtop1  f1     ibias  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=252   L=1     nf=18  ad=36.54   as=40.6    pd=257.22 ps=285.8  $ 106 uA, 38 uA left for each branch, 0.16 V saturation at ff, 85 C
+xmtop2  f2     ibias  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=252   L=1     nf=18  ad=36.54   as=40.6    pd=257.22 ps=285.8
 
 * PMOS cascodes
-xmpc1   nmir   pcas   f1    vdd   sky130_fd_pr__pfet_01v8_lvt  W=30    L=0.35  nf=6   ad=4.35    as=5.8     pd=31.74  ps=42.32  $ short L keeps the folding pole high
-xmpc2   out    pcas   f2    vdd   sky130_fd_pr__pfet_01v8_lvt  W=30    L=0.35  nf=6   ad=4.35    as=5.8     pd=31.74  ps=42.32
+xmpc1   nmir   pcas   f1    vdd   sky130_fd_pr__pfet_01v8_lvt  W=60    L=0.35  nf=12  ad=8.7     as=10.15   pd=63.48  ps=74.06  $ short L keeps the folding pole high, W for 0.11 V saturation
+xmpc2   out    pcas   f2    vdd   sky130_fd_pr__pfet_01v8_lvt  W=60    L=0.35  nf=12  ad=8.7     as=10.15   pd=63.48  ps=74.06
 
 * NMOS cascode mirror
 xmnc1   nmir   ncas   s1    vss   sky130_fd_pr__nfet_01v8      W=12    L=0.5   nf=2   ad=1.74    as=3.48    pd=12.58  ps=25.16

@@ -1,6 +1,6 @@
 # Shaper output swing at the low supply
 
-The change described below was withdrawn. Together with the replica midpoint sampled at fsr it raised the slow-range overload figure at tt from 0.18 % to 2.62 %, as section 7 gives. The shaper is the one of 8beaae1 again.
+The wider output branch of section 3 is in the shaper. It was withdrawn once, because the slow-range overload figure at tt rose from 0.18 % to 2.62 % with it (section 7). That figure came from the overload bench's operating-point start (section 9), and the change returned once the bench started from a wake-up. The case at -20 C is still open (section 10).
 
 ## 1. Failing case
 
@@ -143,3 +143,55 @@ operating point. The drift is therefore a property of the wider branch, not of t
 point method alone, and the wider branch needs its gi leakage found before it can return.
 Neither operating point option nor reverting any one of its three size changes (top sources,
 cascodes, pcas diode) let gmin stepping converge (operating point runs only).
+
+
+## 9. Return of the change
+
+The drift of section 8 also appears with the present shaper whenever ngspice reaches the operating
+point by source stepping, and it scales with gmin, as doc/notes/held-gates-operating-point.md
+gives. The slow-range overload bench now wakes the channel from power-down first. With the wider
+branch and that bench, `signoff sim signoff/channel.toml overload_slow --samples 0` gave a gain
+change of 0.15 % at tt and 2.33 % at ff_hot (0.15 % and 2.29 % with the narrower branch). The
+ff_hot figure comes from the preamplifier's Rf gate after -100 MIP. `range_switch` at ss_cold gave
+the same slow-range peaking, 89.6 ns, with and without the change.
+
+## 10. Open case at -20 C
+
+The table below gives the slow-range deviation at ff, 1.62 V, with the wider branch and with
+changes to the Ri gate node gi. Rows marked `signoff sim` are `signoff sim signoff/channel.toml
+linearity_slow --corner ff_hot --samples 0` on a tree holding the change. The other rows ran the
+decks of that run with the edited shaper and the sign-off `.spiceinit`, and were measured with
+`python3 -m measure linearity`.
+
+| Change on gi                                   | Run          | -20 C (%) | 85 C (%) |
+|------------------------------------------------|--------------|-----------|----------|
+| none (the wider branch)                        | signoff sim  | 5.85      | 4.05     |
+| 100 fF MIM to in and 100 fF to mid             | signoff sim  | 13.15     | 8.21     |
+| 100 fF MIM to mid                              | signoff sim  | 80.8      | 33.1     |
+| 100 fF MIM to in                               | signoff sim  | 142.6     | 54.8     |
+| 100 fF MIM to VSS                              | signoff sim  | 1118      | 133.9    |
+| 2.3 um MIM (about 5 fF) to mid                 | deck         | 11.95     | 4.37     |
+| 2.3 um MIM to in                               | deck         | 22.9      | 12.97    |
+| 2.3 um MIM to VSS                              | deck         | 30.4      | 14.1     |
+| Ri as 2 in series of 10 units                  | deck         | 8.51      | 5.94     |
+| xgisw W 0.42 um                                | deck         | 4.77      | 4.06     |
+| xgisw W 0.42 um, xgidm L 0.15 um               | deck         | 7.02      | 5.02     |
+
+A few femtofarads from gi to any fixed or signal node move the figure by several times the limit,
+while gi has about 55 fF in all (from 10 pA injected at tt). The floating gate keeps the Ri
+resistance steady only while its charge follows the channel. A likely reason for the size of the
+effect, not checked with a probe of the Ri operating point, is that at ff, -20 C the slow range
+runs Ri nearest to weak inversion, where a small part of the swing lost to other capacitance
+changes the resistance exponentially. Halving xgisw met the row on the decks, but `signoff sim
+signoff/channel.toml range_switch --corner ss_cold --samples 0` then gave a slow-range peaking of
+91.6 ns after a RANGE edge (at most 90), since the dummy no longer takes back half the switch
+charge. With the dummy shortened to match, the figure rose to 7.02 %.
+
+The same decks were rerun with the channel woken from power-down at 1 us and one charge at 20 us,
+for six charges (-10, -4, -1, 1, 4 and 10 MIP). The deviation was 7.30 % with the wider branch,
+6.00 % with xgisw halved and 8.47 % with xgisw halved and xgidm at L 0.175 um, against 6.69 % and
+5.43 % for the first two from the operating-point decks with the same six charges. The held gate
+then carries the switch charge, and the figure in use is about 0.6 points above the bench's.
+
+The row stays open. Moving the slow range further from weak inversion means longer Rf, Ri and
+replica units, which changes the drawn preamplifier and the replica together.
