@@ -22,29 +22,34 @@ xri5    in     gi     mid   mid   sky130_fd_pr__nfet_01v8_lvt  W=0.5   L=3.5   n
 
 * Ri gate precharge and hold
 * The gates follow vgf until fsr falls, as gf does in the preamp, and then
-* float until the next window, so their own capacitance makes
-* them follow the mean of in and mid. The devices on gi sit in their own n-well,
-* which rests at vgf, so no junction on gi is biased at DC. A -100 MIP charge
-* lifts gi by up to 0.75 V, above VDD at ff_hot. The well is lifted with the
-* input through xcwell, so the junctions on gi stay off, and xgihold has its
-* gate on the well, so it stays off on either swing (doc/notes/shaper-overload.md).
+* float until the next window, so their charge moves with the Ri channels.
+* Every femtofarad on gi that does not belong to Ri costs slow-range linearity
+* at ff and -20 C, so the devices on gi are kept small. They sit in their own
+* n-well, which rests at vgf, so no junction on gi is biased at DC. A -100 MIP
+* charge lifts gi by up to 0.75 V, above VDD at ff_hot. The well is lifted with
+* mid through xcwell, so the junctions on gi stay off, and xgihold has its gate
+* on the well, so it stays off on either swing (doc/notes/shaper-overload.md).
+* Lifted from the input instead, the well tied gi to the input through those
+* junctions (doc/notes/shaper-low-supply-swing.md).
 xgisw    vgf    fsrb   gi     giwell sky130_fd_pr__pfet_01v8      W=0.84  L=0.35  nf=1   ad=0.2436  as=0.2436  pd=2.26   ps=2.26   $ passes vgf near VDD, long enough to stay off with gi above VDD
 xgidm    gi     fsr    gi     giwell sky130_fd_pr__pfet_01v8      W=0.42  L=0.35  nf=1   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ half-size dummy
 xgidv    vgf    fsr    vgf    vgf    sky130_fd_pr__pfet_01v8      W=0.42  L=0.35  nf=1   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ takes back the kick on vgf
 xgihold  gi     giwell vgf    giwell sky130_fd_pr__pfet_01v8      W=0.42  L=4     nf=1   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ off device, sets the DC level
 
 * Ri gate hold well
-* xwellpin has its gate on the input, so it does not turn harder on while the
-* well is lifted, and the well keeps its charge through the overload.
+* xwellpin has its gate on mid, so it does not turn harder on while the well is
+* lifted, and the well keeps its charge through the overload. The well charge
+* now reaches mid, so xwellsw has a dummy like xgisw.
 xwellsw  vgf    fsrb   giwell giwell sky130_fd_pr__pfet_01v8      W=0.42  L=0.35  nf=1   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ ties the well to vgf while fsr is high
-xwellpin vgf    in     giwell giwell sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=10    nf=1   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ 1 to 24 MOhm at rest, 0.1 to 3 us with the well
-xcwell   in     giwell            sky130_fd_pr__cap_mim_m3_1   W=7     L=7                                                      $ 100 fF, the well takes about 0.8 of an input step
+xwelldm  giwell fsr    giwell giwell sky130_fd_pr__pfet_01v8      W=0.42  L=0.175 nf=1   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ half-size dummy
+xwellpin vgf    mid    giwell giwell sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=10    nf=1   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ 1 to 24 MOhm at rest, 0.1 to 3 us with the well
+xcwell   mid    giwell            sky130_fd_pr__cap_mim_m3_1   W=7     L=7                                                      $ 100 fF, the well takes about 0.8 of a step on mid
 xdwell   vss    giwell            sky130_fd_pr__model__parasitic__diode_pd2nw  area=30  perim=43                                $ well to substrate, estimate for five devices
 
 cwri    mid    vref               20f                                                                                           $ Ri p-well to deep n-well junction, 36 um2 and 24 um
 xddnri  vss    vref               sky130_fd_pr__model__parasitic__diode_ps2dn  area=64  perim=32                                 $ deep n-well to substrate
 
-xci     sum    mid                sky130_fd_pr__cap_mim_m3_1   W=22.2  L=22.2                                                   $ 1.0 pF
+xci     sum    mid                sky130_fd_pr__cap_mim_m3_1   W=21.8  L=21.8                                                   $ 0.97 pF, slow-range peaking at ss_cold kept under 90 ns with the well on mid
 
 * ------------------------------------------------------------------------------
 * Feedback network

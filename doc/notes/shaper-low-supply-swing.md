@@ -1,6 +1,6 @@
 # Shaper output swing at the low supply
 
-The wider output branch of section 3 is in the shaper. It was withdrawn once, because the slow-range overload figure at tt rose from 0.18 % to 2.62 % with it (section 7). That figure came from the overload bench's operating-point start (section 9), and the change returned once the bench started from a wake-up. The case at -20 C is still open (section 10).
+The wider output branch of section 3 is in the shaper. It was withdrawn once, because the slow-range overload figure at tt rose from 0.18 % to 2.62 % with it (section 7). That figure came from the overload bench's operating-point start (section 9), and the change returned once the bench started from a wake-up. The case at -20 C was mended by lifting the Ri gate well from mid instead of the input (section 11).
 
 ## 1. Failing case
 
@@ -193,5 +193,38 @@ for six charges (-10, -4, -1, 1, 4 and 10 MIP). The deviation was 7.30 % with th
 5.43 % for the first two from the operating-point decks with the same six charges. The held gate
 then carries the switch charge, and the figure in use is about 0.6 points above the bench's.
 
-The row stays open. Moving the slow range further from weak inversion means longer Rf, Ri and
-replica units, which changes the drawn preamplifier and the replica together.
+Moving the slow range further from weak inversion would mean longer Rf, Ri and replica units,
+which changes the drawn preamplifier and the replica together. Section 11 found a smaller change.
+
+## 11. Ri gate well lifted from mid
+
+The n-well under xgisw, xgidm and xgihold was lifted with the input through xcwell (100 fF), so
+that a -100 MIP charge leaves the junctions on gi off. Those junctions then couple gi to the input,
+the direction that section 10 found worst. The same decks as in section 10 (ff, 1.62 V, -20 C,
+wider branch) gave the figures below.
+
+| Well coupling                                           | Deviation (%) |
+|---------------------------------------------------------|---------------|
+| xcwell from the input, 100 fF (before)                  | 5.85          |
+| xcwell from the input, 50 fF                            | 5.05          |
+| xcwell from the input, 25 fF                            | 4.17          |
+| no xcwell                                               | 3.38          |
+| 50 fF from the input and 50 fF from mid                 | 4.98          |
+| xcwell from mid                                         | 3.29          |
+| xcwell from mid, xwellpin gate on mid                   | 2.77          |
+| as above, with a dummy on xwellsw                       | 2.97          |
+
+At 85 C the figure fell to 2.50 % and at ff_hot to 1.91 % with xcwell from mid alone. With the
+well and xwellpin on mid, `signoff sim signoff/channel.toml overload_slow --corner ff_hot,tt
+--samples 0` gave 2.39 % at ff_hot (2.33 % before, set by the preamplifier's gate) and 0.16 % at
+tt, so the well still protects gi through the overload.
+
+The well then reached mid in a new way. After a RANGE edge xwellsw releases the well about 8 mV
+above vgf, and xwellpin bleeds that charge off over a few microseconds, now into mid rather than
+into the preamplifier output. `signoff sim signoff/channel.toml range_switch --corner ss_cold
+--samples 0` gave 3.50 % and a slow-range peaking of 90.6 ns. A half-size dummy on xwellsw
+(L 0.175 um) brought the pulse to 2.40 %. The well also loads mid with about 20 fF, which raised
+the slow-range peaking at ss_cold from 88.64 to 89.24 ns. Ci went from 22.2 to 21.8 um on a side
+(0.97 pF), which gave 87.84 ns settled and 89.1 ns after a RANGE edge at ss_cold, and a gain of
+20.87 mV/MIP there (at least 20). A Ci of 21.6 um gave 88.6 ns and 20.65 mV/MIP. The sign-off
+figures of the change are in the README table.
