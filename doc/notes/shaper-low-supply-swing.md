@@ -1,6 +1,6 @@
 # Shaper output swing at the low supply
 
-The wider output branch of section 3 is in the shaper. It was withdrawn once, because the slow-range overload figure at tt rose from 0.18 % to 2.62 % with it (section 7). That figure came from the overload bench's operating-point start (section 9), and the change returned once the bench started from a wake-up. The case at -20 C was mended by lifting the Ri gate well from mid instead of the input (section 11).
+The wider output branch of section 3 is in the shaper. It was withdrawn once, because the slow-range overload figure at tt rose from 0.18 % to 2.62 % with it (section 7). That figure came from the overload bench's operating-point start (section 9), and the change returned once the bench started from a wake-up. The case at -20 C was mended by lifting the Ri gate well mostly from mid instead of the input (section 11).
 
 ## 1. Failing case
 
@@ -227,4 +227,22 @@ into the preamplifier output. `signoff sim signoff/channel.toml range_switch --c
 the slow-range peaking at ss_cold from 88.64 to 89.24 ns. Ci went from 22.2 to 21.8 um on a side
 (0.97 pF), which gave 87.84 ns settled and 89.1 ns after a RANGE edge at ss_cold, and a gain of
 20.87 mV/MIP there (at least 20). A Ci of 21.6 um gave 88.6 ns and 20.65 mV/MIP. The sign-off
-figures of the change are in the README table.
+figures of the well on mid alone are in the .ci/run of 39da1cb.
+
+That run met every row, but the slow-range linearity at ss_cold rose to 4.90 % (1.55 % with the
+well on the input, `signoff sim` of linearity_slow at ss_cold). At ss_cold the coupling to the
+input had offset an even-order error of the opposite sign. The decks of section 10, with the
+dummy and the 0.97 pF Ci, gave the figures below for a well lifted from both sides.
+
+| Well coupling (input / mid) | ss_cold (%) | ff, 1.62 V, -20 C (%) | ff, 1.62 V, 85 C (%) | ff_hot (%) | tt (%) |
+|-----------------------------|-------------|-----------------------|----------------------|------------|--------|
+| 100 / 0 fF (before)         | 1.55        | 5.85                  | 4.05                 | 3.56       | 2.07   |
+| 0 / 100 fF (.ci/run of 39da1cb) | 4.90    | 2.88                  | 1.34                 | 1.04       | 1.94   |
+| 50 / 50 fF                  | 2.92        | 4.27                  | not run              | not run    | not run |
+| 25 / 75 fF (the design)     | 3.80        | 3.43                  | 2.21                 | 1.91       | 1.27   |
+
+The first row is from `signoff sim` without the dummy and with the 1.0 pF Ci, the second from
+the clean-clone run. With 25 / 75 fF
+`signoff sim signoff/channel.toml range_switch pulse_fast --corner ss_cold --samples 0` gave
+2.23 % and 88.6 ns after a RANGE edge into the slow range and a gain of 20.83 mV/MIP. The
+sign-off figures of the design are in the README table.
