@@ -162,7 +162,7 @@ that shows whether the fix works.
    * - 22
      - At ff, 1.62 V the shaper's output cascode enters triode at +10 MIP, and slow-range linearity reaches 6.6 %.
      - blocks linearity at the low supply
-     - Wider top sources and cascodes, kept once the overload bench woke the channel first. The Ri gate well now follows mostly mid, since from the input it coupled gi to the input.
+     - Wider top sources and cascodes, kept once the overload bench woke the channel first. The Ri gate well now follows mid, not the input, which coupled gi to the input.
      - linearity_fast_low_supply and linearity_slow_low_supply
    * - 23
      - Timer thresholds at half of VDD put fsr 2.02 us after EN at ss, 1.98 V, 85 C; the 2 us pulse was 178 % off.

@@ -26,13 +26,11 @@ xri5    in     gi     mid   mid   sky130_fd_pr__nfet_01v8_lvt  W=0.5   L=3.5   n
 * Every femtofarad on gi that does not belong to Ri costs slow-range linearity
 * at ff and -20 C, so the devices on gi are kept small. They sit in their own
 * n-well, which rests at vgf, so no junction on gi is biased at DC. A -100 MIP
-* charge lifts gi by up to 0.75 V, above VDD at ff_hot. The well is lifted a
-* quarter from the input and three quarters from mid, so the junctions on gi
-* stay off, and xgihold has its gate on the well, so it stays off on either
-* swing (doc/notes/shaper-overload.md). The junctions also couple gi to the
-* well. Lifted from the input alone, the well cost slow-range linearity at ff,
-* 1.62 V, -20 C, and from mid alone at ss_cold
-* (doc/notes/shaper-low-supply-swing.md).
+* charge lifts gi by up to 0.75 V, above VDD at ff_hot. The well is lifted with
+* mid through xcwell, so the junctions on gi stay off, and xgihold has its gate
+* on the well, so it stays off on either swing (doc/notes/shaper-overload.md).
+* Lifted from the input instead, the well tied gi to the input through those
+* junctions (doc/notes/shaper-low-supply-swing.md).
 xgisw    vgf    fsrb   gi     giwell sky130_fd_pr__pfet_01v8      W=0.84  L=0.35  nf=1   ad=0.2436  as=0.2436  pd=2.26   ps=2.26   $ passes vgf near VDD, long enough to stay off with gi above VDD
 xgidm    gi     fsr    gi     giwell sky130_fd_pr__pfet_01v8      W=0.42  L=0.35  nf=1   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ half-size dummy
 xgidv    vgf    fsr    vgf    vgf    sky130_fd_pr__pfet_01v8      W=0.42  L=0.35  nf=1   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ takes back the kick on vgf
@@ -45,8 +43,7 @@ xgihold  gi     giwell vgf    giwell sky130_fd_pr__pfet_01v8      W=0.42  L=4   
 xwellsw  vgf    fsrb   giwell giwell sky130_fd_pr__pfet_01v8      W=0.42  L=0.35  nf=1   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ ties the well to vgf while fsr is high
 xwelldm  giwell fsr    giwell giwell sky130_fd_pr__pfet_01v8      W=0.42  L=0.175 nf=1   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ half-size dummy
 xwellpin vgf    mid    giwell giwell sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=10    nf=1   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ 1 to 24 MOhm at rest, 0.1 to 3 us with the well
-xcwelli  in     giwell            sky130_fd_pr__cap_mim_m3_1   W=3.5   L=3.5                                                    $ 25 fF, with xcwellm the well takes about 0.8 of a step
-xcwellm  mid    giwell            sky130_fd_pr__cap_mim_m3_1   W=6.06  L=6.06                                                   $ 75 fF
+xcwell   mid    giwell            sky130_fd_pr__cap_mim_m3_1   W=7     L=7                                                      $ 100 fF, the well takes about 0.8 of a step on mid
 xdwell   vss    giwell            sky130_fd_pr__model__parasitic__diode_pd2nw  area=30  perim=43                                $ well to substrate, estimate for five devices
 
 cwri    mid    vref               20f                                                                                           $ Ri p-well to deep n-well junction, 36 um2 and 24 um

@@ -1,6 +1,6 @@
 # Shaper output swing at the low supply
 
-The wider output branch of section 3 is in the shaper. It was withdrawn once, because the slow-range overload figure at tt rose from 0.18 % to 2.62 % with it (section 7). That figure came from the overload bench's operating-point start (section 9), and the change returned once the bench started from a wake-up. The case at -20 C was mended by lifting the Ri gate well mostly from mid instead of the input (section 11).
+The wider output branch of section 3 is in the shaper. It was withdrawn once, because the slow-range overload figure at tt rose from 0.18 % to 2.62 % with it (section 7). That figure came from the overload bench's operating-point start (section 9), and the change returned once the bench started from a wake-up. The case at -20 C was mended by lifting the Ri gate well from mid instead of the input (section 11).
 
 ## 1. Failing case
 
@@ -239,10 +239,14 @@ dummy and the 0.97 pF Ci, gave the figures below for a well lifted from both sid
 | 100 / 0 fF (before)         | 1.55        | 5.85                  | 4.05                 | 3.56       | 2.07   |
 | 0 / 100 fF (.ci/run of 39da1cb) | 4.90    | 2.88                  | 1.34                 | 1.04       | 1.94   |
 | 50 / 50 fF                  | 2.92        | 4.27                  | not run              | not run    | not run |
-| 25 / 75 fF (the design)     | 3.80        | 3.43                  | 2.21                 | 1.91       | 1.27   |
+| 25 / 75 fF (withdrawn)      | 3.80        | 3.43                  | 2.21                 | 1.91       | 1.27   |
 
 The first row is from `signoff sim` without the dummy and with the 1.0 pF Ci, the second from
 the clean-clone run. With 25 / 75 fF
 `signoff sim signoff/channel.toml range_switch pulse_fast --corner ss_cold --samples 0` gave
 2.23 % and 88.6 ns after a RANGE edge into the slow range and a gain of 20.83 mV/MIP. The
-sign-off figures of the design are in the README table.
+clean-clone `.ci/run` of 143a6d6, which held the 25 / 75 fF well, then failed power_on_1ms at
+ss_cold with 3.42 % in the slow range (at most 3), against 2.77 % in the runs of 39da1cb and
+08baa89. There was no time left to find why, so the well is lifted from mid alone, as in 39da1cb,
+and the slow-range linearity at ss_cold stands at 4.90 % with little margin. The sign-off figures
+of the design are in the README table.
