@@ -179,10 +179,11 @@ decks of that run with the edited shaper and the sign-off `.spiceinit`, and were
 
 A few femtofarads from gi to any fixed or signal node move the figure by several times the limit,
 while gi has about 55 fF in all (from 10 pA injected at tt). The floating gate keeps the Ri
-resistance steady only while its charge follows the channel. A likely reason for the size of the
-effect, not checked with a probe of the Ri operating point, is that at ff, -20 C the slow range
-runs Ri nearest to weak inversion, where a small part of the swing lost to other capacitance
-changes the resistance exponentially. Halving xgisw met the row on the decks, but `signoff sim
+resistance steady only while its charge follows the channel. An operating-point probe of xri1
+(sign-off decks, wider branch) gives Vgs - Vth = 59 mV at ff, 1.62 V, -20 C against 126 mV at
+85 C, so at -20 C the slow range runs Ri nearest to weak inversion. A likely reason for the size of
+the effect, not checked further, is that there a small part of the swing lost to other
+capacitance changes the resistance exponentially. Halving xgisw met the row on the decks, but `signoff sim
 signoff/channel.toml range_switch --corner ss_cold --samples 0` then gave a slow-range peaking of
 91.6 ns after a RANGE edge (at most 90), since the dummy no longer takes back half the switch
 charge. With the dummy shortened to match, the figure rose to 7.02 %.
@@ -230,8 +231,9 @@ the slow-range peaking at ss_cold from 88.64 to 89.24 ns. Ci went from 22.2 to 2
 figures of the well on mid alone are in the .ci/run of 39da1cb.
 
 That run met every row, but the slow-range linearity at ss_cold rose to 4.90 % (1.55 % with the
-well on the input, `signoff sim` of linearity_slow at ss_cold). At ss_cold the coupling to the
-input had offset an even-order error of the opposite sign. The decks of section 10, with the
+well on the input, `signoff sim` of linearity_slow at ss_cold). A likely reason, not checked with a
+probe, is that at ss_cold the coupling to the input had offset an even-order error of the
+opposite sign, since there the negative peaks fall short of the fit, not the positive ones. The decks of section 10, with the
 dummy and the 0.97 pF Ci, gave the figures below for a well lifted from both sides.
 
 | Well coupling (input / mid) | ss_cold (%) | ff, 1.62 V, -20 C (%) | ff, 1.62 V, 85 C (%) | ff_hot (%) | tt (%) |
