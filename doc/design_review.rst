@@ -169,3 +169,8 @@ that shows whether the fix works.
      - blocks wake-up rows
      - Both timers compare their capacitor with the unfiltered VREF copy.
      - the ss_high_supply wake-up and range_switch rows
+   * - 24
+     - With the Ri gate well lifted from mid, slow-range linearity at ss, 1.98 V, -20 C reaches 5.50 %.
+     - blocks linearity at the high supply
+     - The well's bleed device has its gate on the input and is 3 um long.
+     - linearity_slow_high_supply

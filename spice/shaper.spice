@@ -37,12 +37,16 @@ xgidv    vgf    fsr    vgf    vgf    sky130_fd_pr__pfet_01v8      W=0.42  L=0.35
 xgihold  gi     giwell vgf    giwell sky130_fd_pr__pfet_01v8      W=0.42  L=4     nf=1   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ off device, sets the DC level
 
 * Ri gate hold well
-* xwellpin has its gate on mid, so it does not turn harder on while the well is
-* lifted, and the well keeps its charge through the overload. The well charge
-* now reaches mid, so xwellsw has a dummy like xgisw.
+* xwellpin has its gate on the input. A -100 MIP charge lifts the input and
+* turns it off, so the well keeps its charge through the overload. During a
+* pulse its conduction moves with the input while the well moves with mid, and
+* its length sets the even-order term this adds to the slow range, which
+* offsets that of the held gate at ss and -20 C
+* (doc/notes/shaper-high-supply-linearity.md). The well charge reaches mid
+* through xcwell, so xwellsw has a dummy like xgisw.
 xwellsw  vgf    fsrb   giwell giwell sky130_fd_pr__pfet_01v8      W=0.42  L=0.35  nf=1   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ ties the well to vgf while fsr is high
 xwelldm  giwell fsr    giwell giwell sky130_fd_pr__pfet_01v8      W=0.42  L=0.175 nf=1   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ half-size dummy
-xwellpin vgf    mid    giwell giwell sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=10    nf=1   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ 1 to 24 MOhm at rest, 0.1 to 3 us with the well
+xwellpin vgf    in     giwell giwell sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=3     nf=1   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ 0.7 to 8 MOhm at rest; L 2 um raised the overload figure at ff_hot
 xcwell   mid    giwell            sky130_fd_pr__cap_mim_m3_1   W=7     L=7                                                      $ 100 fF, the well takes about 0.8 of a step on mid
 xdwell   vss    giwell            sky130_fd_pr__model__parasitic__diode_pd2nw  area=30  perim=43                                $ well to substrate, estimate for five devices
 

@@ -250,5 +250,6 @@ the clean-clone run. With 25 / 75 fF
 clean-clone `.ci/run` of 143a6d6, which held the 25 / 75 fF well, then failed power_on_1ms at
 ss_cold with 3.42 % in the slow range (at most 3), against 2.77 % in the runs of 39da1cb and
 08baa89. There was no time left to find why, so the well is lifted from mid alone, as in 39da1cb,
-and the slow-range linearity at ss_cold stands at 4.90 % with little margin. The sign-off figures
-of the design are in the README table.
+and the slow-range linearity at ss_cold stood at 4.90 % with little margin. That circuit missed
+5 % at ss, 1.98 V, -20 C (5.50 %); doc/notes/shaper-high-supply-linearity.md gives that case and
+its fix. The sign-off figures of the design are in the README table.

@@ -1,5 +1,9 @@
 # Shaper: hold well of the Ri gate
 
+The well described here is lifted from the input through a 10 um xwellpin with its gate on the
+input. The shaper now lifts it from mid (doc/notes/shaper-low-supply-swing.md, section 11), and
+xwellpin is 3 um long with its gate on the input (doc/notes/shaper-high-supply-linearity.md).
+
 ## 1. Failing case
 
 The `overload` bench injects 1 MIP, then 100 MIP, then 1 MIP again in the fast range, with
