@@ -108,3 +108,14 @@ signoff sim of section 1 for the first row and the .ci/run of 0c95db7 for the ot
 
 The cost is margin at ff: the slow-range linearity at ff, 1.62 V, -20 C rose from 2.88 to 3.90 %,
 and power_on_1ms at ss_cold and range_switch at ss_cold moved towards their limits of 3 %.
+
+The clean-clone `.ci/run` of 1105de1 met every linearity row and gave the same slow-range
+figures. It also shows the fast range moved by the change: linearity_fast 1.43 / 1.49 / 1.49 % at
+tt / ss_cold / ff_hot (0.90 / 0.89 / 1.04 % in the run of 0c95db7) and linearity_fast_low_supply
+3.46 / 1.69 % (2.88 / 1.28 %).
+
+Outside CI, `signoff sim records/crossings.toml linearity_slow --corner
+ss_hot_low_supply,ff_hot_low_supply,ff_cold_cap_high,ss_cold_cap_low,tt_cold,tt_hot --samples 0`
+on 1105de1 met 5 % at every crossed corner and at both supply and temperature ends of each. The
+largest figures were 4.62 % at ff, 1.98 V, -20 C with high capacitance, 4.24 % at the same with
+1.62 V, and 4.36 % at ss, 1.98 V, -20 C. records/crossings.md was not rewritten.
