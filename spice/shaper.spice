@@ -40,8 +40,7 @@ xgihold  gi     giwell vgf    giwell sky130_fd_pr__pfet_01v8      W=0.42  L=4   
 * xwellpin has its gate on the input. A -100 MIP charge lifts the input and
 * turns it off, so the well keeps its charge through the overload. During a
 * pulse its conduction moves with the input while the well moves with mid, and
-* its length sets the even-order term this adds to the slow range, which
-* offsets that of the held gate at ss and -20 C
+* its gate and length set the slow-range linearity at ss and -20 C
 * (doc/notes/shaper-high-supply-linearity.md). The well charge reaches mid
 * through xcwell, so xwellsw has a dummy like xgisw.
 xwellsw  vgf    fsrb   giwell giwell sky130_fd_pr__pfet_01v8      W=0.42  L=0.35  nf=1   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ ties the well to vgf while fsr is high
