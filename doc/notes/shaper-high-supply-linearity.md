@@ -29,7 +29,9 @@ Each row is a copy of the sign-off decks of section 1 with the change in the sha
 with `python3 -m measure linearity` or `python3 -m measure power_on`. S is ss, 1.98 V, -20 C,
 F is ff, 1.62 V, -20 C (the low-supply row the last repair met at 2.88 %), and the last column
 is power_on_1ms in the slow range at ss_cold (at most 3). "Split" lifts the well through two
-capacitors, from the input and from mid, 100 fF in all.
+capacitors, from the input and from mid, 100 fF in all. The S and F figures of the first row
+come from `signoff sim` itself (section 1 and the same command at ff_hot); the decks reproduce
+them.
 
 | Change                                                   | S (%) | F (%) | power_on_1ms (%) |
 |----------------------------------------------------------|-------|-------|------------------|
