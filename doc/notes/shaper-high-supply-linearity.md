@@ -30,8 +30,8 @@ with `python3 -m measure linearity` or `python3 -m measure power_on`. S is ss, 1
 F is ff, 1.62 V, -20 C (the low-supply row the last repair met at 2.88 %), and the last column
 is power_on_1ms in the slow range at ss_cold (at most 3). "Split" lifts the well through two
 capacitors, from the input and from mid, 100 fF in all. The S and F figures of the first row
-come from `signoff sim` itself (section 1 and the same command at ff_hot); the decks reproduce
-them.
+come from `signoff sim` itself (section 1 and the same command at ff_hot); an unchanged deck
+was not rerun for them, and one with xcwell at 7.01 um gave 5.49 % at S.
 
 | Change                                                   | S (%) | F (%) | power_on_1ms (%) |
 |----------------------------------------------------------|-------|-------|------------------|
